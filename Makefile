@@ -1,0 +1,80 @@
+# ==============================================================================
+# Makefile                    GALUX build, benches and sign-off
+# ==============================================================================
+
+CONFIG  := signoff/galux.toml
+LIMITS  := signoff/galux.limits.toml
+PIN     ?= -15
+CORNER  ?= tt
+CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c&&/^name/{gsub(/[" ]/,"",$$0);split($$0,a,"=");print a[2];c=0}' $(LIMITS))
+PYTHON  ?= python3
+export TMPDIR ?= /tmp
+
+# Arguments of make pce
+ifneq ($(filter pce,$(MAKECMDGOALS)),)
+  ifeq ($(shell echo '$(PIN)' | grep -Eq '^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)$$' && echo number),)
+    $(error PIN takes a number of dBm such as -15, not '$(PIN)')
+  endif
+  ifeq ($(filter $(CORNER),$(CORNERS)),)
+    $(error CORNER takes one of $(strip $(CORNERS)), not '$(CORNER)')
+  endif
+endif
+
+.PHONY: typ pce wake match sequencer test test-measure test-rtl offsets layout pex model sweep clean
+
+# ------------------------------------------------------------------------------
+# Sequencer cell netlist
+# ------------------------------------------------------------------------------
+sequencer: build/sequencer.spice
+
+build/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/cell_netlist.py
+	@mkdir -p build
+	yosys -q -c scripts/synth_sequencer.tcl
+	$(PYTHON) scripts/cell_netlist.py build/sequencer.json $@
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+typ: build/sequencer.spice
+	signoff sim $(CONFIG) wake --corner tt
+
+wake: build/sequencer.spice
+	signoff sim $(CONFIG) wake --corner $(CORNER)
+
+pce:
+	signoff sim $(CONFIG) pce --corner $(CORNER) --at pin_dbm=$(PIN)
+
+match:
+	$(PYTHON) scripts/match.py
+
+offsets:
+	bash scripts/pce_offsets.sh
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+test-measure:
+	bash tests/cases/pce_rc/run.sh
+
+test-rtl:
+	@mkdir -p build
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o build/sequencer_tb.vvp tests/cases/sequencer_tb.sv \
+	  rtl/sequencer.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/sequencer_tb.vvp
+
+test: build/sequencer.spice
+	$(MAKE) --no-print-directory test-measure test-rtl
+	signoff run $(CONFIG)
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Parts not built yet
+# ------------------------------------------------------------------------------
+layout pex model sweep:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

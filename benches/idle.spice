@@ -1,0 +1,88 @@
+GALUX idle current of detector, clamp and sequencer
+* ==============================================================================
+* idle.spice                  Quiescent current, released and powered down
+* ==============================================================================
+
+.param t_clock = 250n
+
+.include $ROOT/cells/galux.spice
+.include $ROOT/build/sequencer.spice
+
+* ------------------------------------------------------------------------------
+* Rail, one ammeter a block
+* ------------------------------------------------------------------------------
+Vrail   rail_src 0 pwl(0 0 1u {vdd})
+Rrail   rail_src vdd 10
+Cstore  vdd 0 47p
+Vpgood  vdd vdd_pgood  0
+Vclamp  vdd vdd_clamp  0
+Vseq    vdd vdd_seq    0
+Vswitch vdd vdd_switch 0
+
+Xpgood  vdd_pgood 0 pg pgood_det
+Xclamp  vdd_clamp 0 clamp
+Xseq    clk pg pd sw_on rst_n vdd_seq 0 sequencer
+Xswitch vdd_switch vmcu sw_on 0 load_switch
+Rmcu    vmcu 0 100k
+Cmcu    vmcu 0 9.4p
+
+* ------------------------------------------------------------------------------
+* Clock and PD from a separate always-on supply
+* ------------------------------------------------------------------------------
+* These buffers charge the sequencer's input pins from their own supply, so
+* that current is the driving domain's and is not counted here.
+Vaon    aon 0 pwl(0 0 1u {vdd})
+Vclock  clk_src 0 pulse(0 {vdd} 0 2n 2n {t_clock/2-2n} {t_clock})
+Rclock  clk_src clk_in 1k
+Xclock  clk_in 0 0 aon aon clk sky130_fd_sc_hd__buf_1
+Vpd     pd_src 0 pwl(0 0 8.5u 0 8.502u {vdd})
+Rpd     pd_src pd_in 1k
+Xpd     pd_in 0 0 aon aon pd sky130_fd_sc_hd__buf_1
+
+.save v(vdd) v(rst_n) v(sw_on) i(vpgood) i(vclamp) i(vseq)
+.options method=gear
+
+.control
+tran 0.2n 12u 0 0.2n
+
+* Released, clock gated after reset release
+meas tran pgood_on  avg i(vpgood) from=6u to=8u
+meas tran clamp_on  avg i(vclamp) from=6u to=8u
+meas tran seq_on    avg i(vseq)   from=6u to=8u
+meas tran rst_on    avg v(rst_n)  from=6u to=8u
+
+* Powered down with the switch open
+meas tran pgood_pd  avg i(vpgood) from=10u to=12u
+meas tran clamp_pd  avg i(vclamp) from=10u to=12u
+meas tran seq_pd    avg i(vseq)   from=10u to=12u
+meas tran rst_pd    avg v(rst_n)  from=10u to=12u
+meas tran sw_pd     avg v(sw_on)  from=10u to=12u
+
+* Both windows must be in the state that they are named for
+if rst_on < 0.8*1.5
+  echo "Error: RST_N is not released in the first window, $&rst_on V"
+end
+if (rst_pd > 0.1) or (sw_pd > 0.1)
+  echo "Error: RST_N or SW_ON is still high in power-down"
+end
+
+let released_ua = 1e6*(pgood_on + clamp_on + seq_on)
+let powerdown_ua = 1e6*(pgood_pd + clamp_pd + seq_pd)
+echo "released_ua = $&released_ua"
+echo "powerdown_ua = $&powerdown_ua"
+if released_ua > powerdown_ua
+  let current_ua = released_ua
+  let pgood_ua = 1e6*pgood_on
+  let clamp_ua = 1e6*clamp_on
+  let seq_ua = 1e6*seq_on
+else
+  let current_ua = powerdown_ua
+  let pgood_ua = 1e6*pgood_pd
+  let clamp_ua = 1e6*clamp_pd
+  let seq_ua = 1e6*seq_pd
+end
+echo "current_ua = $&current_ua"
+echo "pgood_ua = $&pgood_ua"
+echo "clamp_ua = $&clamp_ua"
+echo "seq_ua = $&seq_ua"
+.endc

@@ -1,0 +1,64 @@
+// =============================================================================
+// sequencer.sv                Load switch and reset wake-up sequencer
+// =============================================================================
+
+module sequencer (
+    input  logic CLK,
+    input  logic PG,
+    input  logic PD,
+    output logic SW_ON,
+    output logic RST_N
+);
+
+    localparam logic [3:0] SWITCH_COUNT  = 4'd5;
+    localparam logic [3:0] RELEASE_COUNT = 4'd9;
+
+    logic       reset_meta, reset_n;
+    logic       pd_meta, pd_sync;
+    logic [3:0] count;
+    logic       clock_enable, gated_clock;
+
+    // Reset synchroniser
+    // PG itself is the data input, which is high whenever the reset is released,
+    // so no tie cell is needed.
+    always_ff @(posedge gated_clock or negedge PG)
+        if (!PG) {reset_n, reset_meta} <= 2'b00;
+        else     {reset_n, reset_meta} <= {reset_meta, PG};
+
+    // PD synchroniser, on the free-running clock
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) {pd_sync, pd_meta} <= 2'b00;
+        else          {pd_sync, pd_meta} <= {pd_meta, PD};
+
+    // Wait and load test
+    // The count starts two edges after PG or PD is seen, so SW_ON rises on the
+    // eighth edge and RST_N on the twelfth, both synchroniser stages included.
+    // The count does not saturate. It stops at ten because the clock gate
+    // stops the clock once RST_N is high, which also holds RST_N.
+    always_ff @(posedge gated_clock or negedge reset_n)
+        if (!reset_n)     count <= '0;
+        else if (pd_sync) count <= '0;
+        else              count <= count + 4'd1;
+
+    always_ff @(posedge gated_clock or negedge reset_n)
+        if (!reset_n) SW_ON <= 1'b0;
+        else          SW_ON <= (!pd_sync && count >= SWITCH_COUNT) || (SW_ON && RST_N);
+
+    always_ff @(posedge gated_clock or negedge reset_n)
+        if (!reset_n) RST_N <= 1'b0;
+        else          RST_N <= !pd_sync && count == RELEASE_COUNT;
+
+    // Clock gate
+    // The clock stops once reset is released, and again once PD has opened the
+    // switch and cleared the count. Both idle states hold the enable low only
+    // while nothing but the PD synchroniser can change.
+    assign clock_enable = !(RST_N && !pd_sync)
+                       && !(pd_sync && !SW_ON && count == '0);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (CLK),
+        .GATE (clock_enable),
+        .GCLK (gated_clock)
+    );
+
+endmodule
