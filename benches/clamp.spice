@@ -32,7 +32,9 @@ Vpd    pd_src 0 1.8
 Rpd    pd_src pd_in 1k
 Xpd    pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
 
-.save v(vdd) v(vmcu)
+.save v(vdd) v(vmcu) v(rfp) v(rfn)
+.save v(xdut.xrect.g1) v(xdut.xrect.g2) v(xdut.xrect.g3)
+.save v(xdut.xrect.g4) v(xdut.xrect.g5) v(xdut.xrect.g6)
 .options method=gear
 
 .control
@@ -42,6 +44,23 @@ meas tran rail_max_v max v(vdd) from=0 to=6u
 meas tran vmcu_max_v max v(vmcu) from=0 to=6u
 meas tran rail_early avg v(vdd) from=5u to=5.5u
 meas tran rail_late  avg v(vdd) from=5.5u to=6u
+
+* Oxide stress over the rectifier's devices, whole run
+* Each pair is a gate against a source, drain or body of M1 to M6 and D1 to D8.
+let g1 = v(xdut.xrect.g1)
+let g2 = v(xdut.xrect.g2)
+let g3 = v(xdut.xrect.g3)
+let g4 = v(xdut.xrect.g4)
+let g5 = v(xdut.xrect.g5)
+let g6 = v(xdut.xrect.g6)
+let oxide_max_v = 0
+foreach pair abs(g1) abs(g1-v(rfp)) abs(g3) abs(g3-v(rfn)) abs(g2-v(vdd)) abs(g2-v(rfp)) abs(g4-v(vdd)) abs(g4-v(rfn)) abs(g5) abs(g5-g2) abs(g5-v(rfp)) abs(g6) abs(g6-g4) abs(g6-v(rfn))
+  let stress = vecmax($pair)
+  if stress > oxide_max_v
+    let oxide_max_v = stress
+  end
+end
+echo "oxide_max_v = $&oxide_max_v"
 
 * The rail must have settled, or its maximum is not the steady one
 let settle_mv = 1000*abs(rail_late - rail_early)
