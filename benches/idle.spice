@@ -43,7 +43,7 @@ Xpd     pd_in 0 0 aon aon pd sky130_fd_sc_hd__buf_1
 .options method=gear
 
 .control
-tran 0.2n 12u 0 0.2n
+tran 0.5n 12u 0 0.5n
 
 * Released, clock gated after reset release
 meas tran pgood_on  avg i(vpgood) from=6u to=8u
