@@ -5,41 +5,146 @@ GALUX Design Failures
 Each design failure met while building GALUX is noted here with its cause and
 its fix, block by block.
 
-1. Load switch
+1. Rectifier core
+=================
+
+1.1 Low mode at -15 dBm
+-----------------------
+
+With G2 held near VSS at -15 dBm, M2 conducted backwards from VDD as soon as
+the rail passed about 0.3 V. The couplings were set so that the core is
+already in its high mode at -15 dBm, where G2 settles near 0.8 V.
+
+1.2 Small couplings for the oxide budget
+----------------------------------------
+
+Coupling ratios cut to about 0.3 on the NMOS gates and 0.25 on the PMOS gates
+collapsed the rail to about 0.5 V. The trough of G2 follows the RF peak less
+a diode drop through D7, so a small swing never lifts G2 toward VDD. The
+couplings were restored, and the oxide row stays open.
+
+1.3 Gear integration in the pce bench
+-------------------------------------
+
+At 60 points a cycle the gear method damped the matching network and read the
+known R parallel C power 1.6 % low. The pce bench uses the trapezoidal method,
+which reads it 0.6 % low.
+
+1.4 Empty values in the settling loop
+-------------------------------------
+
+An element of a vector substituted with ``$&vec[i]`` gives nothing in ngspice,
+so alterparam received empty values and every pass repeated the first. The
+loop was rewritten on scalars.
+
+1.5 Extrapolated starts that oscillate
+--------------------------------------
+
+An Aitken extrapolation of each bias node bounced between two states at
+-15 dBm, because the gate nodes and VDD are coupled, and it converged falsely
+at -25 dBm. The pce bench settles for 15000 RF cycles instead and prints the
+gate means of its two windows.
+
+1.6 Floating nested-rectifier gates
+-----------------------------------
+
+G5 and G6 have no DC path between about -0.5 V and 0.3 V, so they keep their
+start values and the PCE at -15 dBm moves by 3.8 % of itself between starts
+0.2 V apart. A wider low-threshold D5 made no difference. This is open.
+
+2. Shunt clamp
 ==============
 
-1.1 Off leakage at ff and 70 C
+2.1 Knee against idle current
+-----------------------------
+
+Short pfet_01v8 diodes each shift about 70 mV from tt to ss and 0 C, so a
+stack could not hold 1.90 V at 0.25 mA at ss together with 0.8 uA at 1.5 V.
+One long diode into 7.4 MOhm drives a 70 um shunt instead.
+
+2.2 Gate load lost in the stability bench
+-----------------------------------------
+
+Opening the loop at the shunt gate took the gate capacitance off the tap,
+which read a better margin than the closed loop has. A replica shunt now loads
+the tap while the loop is open.
+
+2.3 Low resistors at ss
+-----------------------
+
+With ss transistors and low resistors the rail reaches 1.929 V at 0.25 mA,
+above the 1.90 V target of the knee and inside the 1.95 V limit. It was run
+outside sign-off, which pairs ss with high resistors. This is open.
+
+3. Power-good detector
+======================
+
+3.1 PG high at a low rail
+-------------------------
+
+PG came up high at 0.36 to 0.45 V of VDD, because the first inverter's long
+pull-up left its output undefined. The inverter chain was resized for a low
+rail.
+
+3.2 Glitch on a fast rising rail
+--------------------------------
+
+On the 0.3 V/us ramp PG pulsed high between 0.9 and 1.2 V. The comparator woke
+near 1.0 V, gate coupling dragged the reference up and the slow mirror node
+let the comparator output run ahead. The tail got its own bias, the pair was
+made equal with a 1:8 mirror, and the first inverter's pull-down is starved.
+A capacitor from the reference to VDD was tried first and delayed the rise to
+1.55 to 1.76 V, so it was removed.
+
+3.3 Sample that never asserted PG
+---------------------------------
+
+One ff sample kept PG low, because the first inverter's 0.15 um pfet leaked
+more than the starved pull-down could sink. Its length is now 0.2 um.
+
+3.4 Thresholds outside the window at 3 sigma
+--------------------------------------------
+
+The fast-ramp delay and about 100 mV of hysteresis put the ss rising
+threshold at 1.4546 V and the ff falling threshold at 0.994 V at 3 sigma. The
+divider was recentred and the hysteresis cut to about 75 mV, which leaves
+10 mV and 13 mV of margin.
+
+4. Load switch
+==============
+
+4.1 Off leakage at ff and 70 C
 ------------------------------
 
 A 40 um pass device at L = 0.15 um leaked 0.61 uA at ff, 70 C and 1.8 V,
 over the 0.5 uA budget, because the short channel leaks most when off. L was
 raised to 0.18 um, which gives 1.6 nA for a 36 % loss in drive.
 
-1.2 Pull-down without a model
+4.2 Pull-down without a model
 -----------------------------
 
 A single nfet_01v8 of L = 20 um stopped ngspice with a fatal BSIM4 parameter
 error, because the kit bins end below that length. Four 0.42/8 um devices in
 series replace it.
 
-1.3 Turn-on slower than the load test
+4.3 Turn-on slower than the load test
 -------------------------------------
 
 The first Miller capacitor of 0.65 pF took 1.1 us to bring VMCU to 1.2 V,
 longer than the four-cycle load test. It was cut to 0.29 pF, which gives
 0.7 us at tt with 10 pF on VMCU.
 
-1.4 Dip read from the wrong level
+4.4 Dip read from the wrong level
 ---------------------------------
 
 The dip of the storage rail was first read from its 1.5 V start. The rail
 climbs on its feed current before the switch conducts, so that reading hid
 part of the sag. The switch bench now reads the dip from the rail's peak.
 
-2. Sequencer
+5. Sequencer
 ============
 
-2.1 Cell count over budget
+5.1 Cell count over budget
 --------------------------
 
 The first synthesis gave 32 cells against the budget of 30. A tie cell on the
