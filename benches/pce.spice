@@ -29,7 +29,7 @@ GALUX rectifier core efficiency at 433 MHz into 100 kOhm
 .param vdd_est   = {max(0.15, 1.05 + 0.14*(pin_level + 15))}
 .param gn_est    = {0.33}
 .param gp_est    = {vdd_est - 0.2}
-.param gw_est    = {0}
+.param gw_est    = {-0.32 + 0.29*max(0, 1 + pin_level/12)}
 .param vdd_start = {vdd_est + shift_level}
 .param gn_start  = {gn_est + shift_level}
 .param gp_start  = {gp_est + shift_level}

@@ -8,11 +8,16 @@
 .subckt clamp_sense VDD VSS TAP
 
 * one long diode, since a second diode adds its process shift to the knee
+* Three narrow copies rather than one wide device keep the narrow-width
+* threshold of the knee while tripling the current that charges the shunt gate,
+* which cut the 0 dBm start-up overshoot at ss from 133 mV to 30 mV.
 XP1  TAP TAP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2  TAP TAP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3  TAP TAP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* 7.4 MOhm holds the diode near 60 nA, so most of the idle current is the shunt's
-XR1  TAP MID VSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
-XR2  MID VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=500
+* 2.5 MOhm holds each diode near 60 nA
+XR1  TAP MID VSS sky130_fd_pr__res_xhigh_po w=0.35 l=166.7
+XR2  MID VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=166.7
 
 * wire loads
 CW1  TAP VSS 2f

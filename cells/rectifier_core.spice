@@ -24,7 +24,6 @@ XM5  G2   G5   RFP  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=
 XD7  G2   G2   RFP  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long, so G2 tracks the RFP peak without loading it
 XC5  RFN  G5   sky130_fd_pr__cap_mim_m3_1 w=2   l=2                                                    $ smallest coupling into M5
 XC7  VSS  G5   sky130_fd_pr__cap_mim_m3_1 w=6   l=6                                                    $ divides the G5 swing to about a fifth
-XR5  G5   VSS  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=1000                                   $ 5.7 MOhm bleed, holds the G5 mean at VSS
 XD5  G5   G5   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak, lowers G5
 
 * ------------------------------------------------------------------------------
@@ -45,7 +44,6 @@ XM6  G4   G6   RFN  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=
 XD8  G4   G4   RFN  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirrors D7
 XC6  RFP  G6   sky130_fd_pr__cap_mim_m3_1 w=2   l=2                                                    $ mirrors C5
 XC8  VSS  G6   sky130_fd_pr__cap_mim_m3_1 w=6   l=6                                                    $ mirrors C7
-XR6  G6   VSS  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=1000                                   $ mirrors R5
 XD6  G6   G6   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirrors D5
 
 * ------------------------------------------------------------------------------

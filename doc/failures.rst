@@ -50,7 +50,11 @@ gate means of its two windows.
 
 G5 and G6 have no DC path between about -0.5 V and 0.3 V, so they keep their
 start values and the PCE at -15 dBm moves by 3.8 % of itself between starts
-0.2 V apart. A wider low-threshold D5 made no difference. This is open.
+0.2 V apart. A wider low-threshold D5 made no difference. A 5.7 MOhm bleed
+from each of G5 and G6 to VSS was tried next. It held G5 at VSS, but with the
+retuned network the PCE run at -15 dBm and tt then showed a slow ring between
+G2 and VDD, and VDD still drifted 0.6 % over the window after 30000 RF cycles,
+so its figure was refused. The bleed was taken out again. This is open.
 
 2. Shunt clamp
 ==============
@@ -75,6 +79,17 @@ the tap while the loop is open.
 With ss transistors and low resistors the rail reaches 1.929 V at 0.25 mA,
 above the 1.90 V target of the knee and inside the 1.95 V limit. It was run
 outside sign-off, which pairs ss with high resistors. This is open.
+
+2.4 Start-up overshoot at 0 dBm
+-------------------------------
+
+From a 0 V start at 0 dBm the rail overshot its clamped level by 133 mV at
+ss and reached 1.984 V, over the 1.95 V limit, although the static knee was
+1.88 V. A single diode at 60 nA charges the shunt's gate too slowly for the
+rail's rise of about 3.5 V/us. A wider diode lowered the overshoot but raised
+the knee by up to 130 mV through its threshold. Three narrow diodes in
+parallel on a third of the resistance keep the knee and cut the overshoot to
+30 mV, for 0.1 uA more idle current.
 
 3. Power-good detector
 ======================
