@@ -57,6 +57,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 test-measure:
 	bash tests/cases/pce_rc/run.sh
+	bash tests/cases/measure/run.sh
 
 test-rtl:
 	@mkdir -p build

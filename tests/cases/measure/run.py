@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# run.py                      Known-answer tests of the wake and idle figures
+# ==============================================================================
+"""Feed known waveforms to the measurement lines of the wake and idle decks.
+
+Each case builds a small deck of PWL sources on the nodes that the lines read,
+includes the lines inside its .control block after a transient, runs plain
+ngspice and compares the printed figures with the answer.
+"""
+
+import math
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
+TOLERANCE = 0.01
+
+
+# ------------------------------------------------------------------------------
+# Deck building
+# ------------------------------------------------------------------------------
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:g} {value:g}" for time, value in points) + ")"
+
+
+def step(level_before, level_after, at, edge=2e-9):
+    return [(0, level_before), (at, level_before), (at + edge, level_after)]
+
+
+def pulses(level_low, level_high, rise_at, drops, width=100e-9, edge=2e-9):
+    """Low, then high from rise_at, with short drops to low at the given times."""
+    points = [(0, level_low), (rise_at, level_low), (rise_at + edge, level_high)]
+    for start in drops:
+        points += [(start, level_high), (start + edge, level_low),
+                   (start + width, level_low), (start + width + edge, level_high)]
+    return points
+
+
+def deck(title, sources, stop, lines_file):
+    measure = (ROOT / "benches" / lines_file).read_text()
+    body = [title]
+    for name, (kind, node, points) in sources.items():
+        if kind == "v":
+            body += [f"V{name} {node} 0 {pwl(points)}", f"R{name} {node} 0 1k"]
+        else:
+            body += [f"V{name} {node} 0 0", f"I{name} 0 {node} {pwl(points)}"]
+    body += [".control", f"tran 1n {stop:g}", measure, ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def run(text, folder, name):
+    path = pathlib.Path(folder) / f"{name}.spice"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    output = result.stdout + result.stderr
+    (pathlib.Path(folder) / f"{name}.log").write_text(output)
+    figures = {}
+    for line in output.splitlines():
+        found = re.match(r"(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    errors = [line for line in output.splitlines() if re.match(r"\s*(Error|error)", line)]
+    return figures, errors
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+def wake_sources(release_at, drops, vmcu=1.6):
+    return {
+        "dd": ("v", "vdd", [(0, 0), (1e-6, 1.5)]),
+        "pg": ("v", "pgood", step(0, 1.5, 1.5e-6)),
+        "rst": ("v", "rst_n", pulses(0, 1.5, release_at, drops)),
+        "mcu": ("v", "vmcu", [(0, 0), (3e-6, vmcu)]),
+    }
+
+
+def idle_sources(released, powered_down, rst_released=True):
+    """Block currents in uA (pgood, clamp, sequencer) for the two windows."""
+    sources = {
+        "dd": ("v", "vdd", [(0, 1.5)]),
+        "rst": ("v", "rst_n", pulses(0, 1.5 if rst_released else 0, 5e-6, []) + [(9e-6, 1.5), (9.002e-6, 0)]),
+        "sw": ("v", "sw_on", [(0, 1.5), (9e-6, 1.5), (9.002e-6, 0)]),
+    }
+    for index, name in enumerate(("pgood", "clamp", "seq")):
+        sources[name] = ("i", f"n_{name}", [(0, 0), (5e-6, released[index] * 1e-6), (9e-6, released[index] * 1e-6),
+                                           (9.002e-6, powered_down[index] * 1e-6)])
+    return sources
+
+
+CASES = [
+    # name, lines, sources, stop, answer (None: the figure must be refused)
+    ("wake_clean", "wake_measure.spice", wake_sources(3e-6, []), 10e-6,
+     {"pg_us": 1.5 + 1.05 / 1.5 * 2e-3, "release_us": 3.0 + 1.05 / 1.5 * 2e-3, "relapses": 0, "vmcu_v": 1.6}),
+    ("wake_two_relapses", "wake_measure.spice", wake_sources(3e-6, [5e-6, 7e-6]), 10e-6,
+     {"release_us": 3.0 + 1.05 / 1.5 * 2e-3, "relapses": 2}),
+    ("wake_never_released", "wake_measure.spice", wake_sources(20e-6, []), 10e-6,
+     {"release_us": None}),
+    ("idle_released_larger", "idle_measure.spice", idle_sources((0.5, 0.8, 0.3), (0.4, 0.7, 0.1)), 12e-6,
+     {"current_ua": 1.6, "seq_ua": 0.3, "released_ua": 1.6, "powerdown_ua": 1.2}),
+    ("idle_powerdown_larger", "idle_measure.spice", idle_sources((0.4, 0.7, 0.1), (0.5, 0.8, 0.3)), 12e-6,
+     {"current_ua": 1.6, "seq_ua": 0.3, "released_ua": 1.2, "powerdown_ua": 1.6}),
+    ("idle_not_released", "idle_measure.spice", idle_sources((0.5, 0.8, 0.3), (0.4, 0.7, 0.1), False), 12e-6,
+     {"current_ua": None}),
+]
+
+
+def judge(answer, figures, errors):
+    problems = []
+    for name, want in answer.items():
+        got = figures.get(name)
+        if want is None:
+            if got is not None and math.isfinite(got) and not errors:
+                problems.append(f"{name} printed as {got:g} with no error")
+        elif got is None:
+            problems.append(f"{name} missing")
+        elif abs(got - want) > TOLERANCE * max(abs(want), 1):
+            problems.append(f"{name} {got:.5g}, expected {want:.5g}")
+        elif errors:
+            problems.append(f"error printed: {errors[0].strip()[:80]}")
+    return problems
+
+
+def main():
+    passed = failed = 0
+    with tempfile.TemporaryDirectory(prefix="measure_") as folder:
+        for name, lines, sources, stop, answer in CASES:
+            figures, errors = run(deck(f"{name} known-answer case", sources, stop, lines), folder, name)
+            problems = judge(answer, figures, errors)
+            print(f"  {name}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
+            passed += not problems
+            failed += bool(problems)
+    print(f"measure: {passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
