@@ -125,6 +125,14 @@ threshold at 1.4546 V and the ff falling threshold at 0.994 V at 3 sigma. The
 divider was recentred and the hysteresis cut to about 75 mV, which leaves
 10 mV and 13 mV of margin.
 
+3.5 Glitch on the whole macro's rising rail
+-------------------------------------------
+
+In the whole macro at -10 dBm and tt the rail rises at about 1 V/us, faster
+than the pgood bench's ramp, and PGOOD pulsed to 0.43 V for about 30 ns with
+VDD at 1.06 V. It stayed below half the rail and the sequencer was not
+released, but it is a glitch on an asynchronous reset. This is open.
+
 4. Load switch
 ==============
 

@@ -11,12 +11,13 @@ ngspice and compares the printed figures with the answer.
 
 import math
 import pathlib
-import re
-import subprocess
 import sys
 import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from spice_run import run_deck  # noqa: E402
+
 ROOT = HERE.parents[2]
 TOLERANCE = 0.01
 
@@ -51,22 +52,6 @@ def deck(title, sources, stop, lines_file):
             body += [f"V{name} {node} 0 0", f"I{name} 0 {node} {pwl(points)}"]
     body += [".control", f"tran 1n {stop:g}", measure, ".endc", ".end"]
     return "\n".join(body) + "\n"
-
-
-def run(text, folder, name):
-    path = pathlib.Path(folder) / f"{name}.spice"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    output = result.stdout + result.stderr
-    (pathlib.Path(folder) / f"{name}.log").write_text(output)
-    figures = {}
-    for line in output.splitlines():
-        found = re.match(r"(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    errors = [line for line in output.splitlines() if re.match(r"\s*(Error|error)", line)]
-    return figures, errors
 
 
 # ------------------------------------------------------------------------------
@@ -131,7 +116,7 @@ def main():
     passed = failed = 0
     with tempfile.TemporaryDirectory(prefix="measure_") as folder:
         for name, lines, sources, stop, answer in CASES:
-            figures, errors = run(deck(f"{name} known-answer case", sources, stop, lines), folder, name)
+            _, figures, errors = run_deck(deck(f"{name} known-answer case", sources, stop, lines), folder, name)
             problems = judge(answer, figures, errors)
             print(f"  {name}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
             passed += not problems

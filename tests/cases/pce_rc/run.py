@@ -13,11 +13,13 @@ import cmath
 import math
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from spice_run import run_deck  # noqa: E402
+
 ROOT = HERE.parents[2]
 DECK = ROOT / "benches" / "pce.spice"
 MATCH = ROOT / "benches" / "match.spice"
@@ -91,22 +93,6 @@ def with_broken_node():
     return broken
 
 
-def run_deck(text, folder, name):
-    path = pathlib.Path(folder) / f"{name}.spice"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    (pathlib.Path(folder) / f"{name}.log").write_text(output)
-    figures = {}
-    for line in output.splitlines():
-        found = re.match(r"(\w+) = ([-+0-9.eE]+|nan|inf)\s*$", line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    voided = any(line.startswith("Error") for line in output.splitlines())
-    return result.returncode, figures, voided
-
-
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
@@ -126,7 +112,7 @@ def case_known(folder):
 
 def case_refused(folder, name, text):
     code, figures, voided = run_deck(text, folder, name)
-    refused = code != 0 or voided or "pce_pct" not in figures
+    refused = code != 0 or bool(voided) or "pce_pct" not in figures
     return refused, "refused" if refused else f"printed pce_pct = {figures['pce_pct']:.4g}"
 
 

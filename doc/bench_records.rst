@@ -1,0 +1,148 @@
+===================
+GALUX Bench Records
+===================
+
+1. Scope
+========
+
+This record keeps the runs that are not part of ``signoff run``: hand runs
+made while the blocks were designed, the start-offset case of the pce bench
+and the run times of the benches. Each entry says what was run and on which
+netlist. All of them are schematic runs.
+
+2. Run times
+============
+
+One wake run was timed on the first complete netlist of the working tree,
+before the blocks were committed. It took 17 min 53 s of CPU time at tt,
+single-threaded, for 10 us of transient with a 40 ps step. The bench list was
+kept with three wake runs on that basis.
+
+The CI run of commit b76a64f took 996 s on 8 cores. Its log gives the time of
+each bench run from the run folders' file times, which for a single-threaded
+ngspice run is its CPU time to within the machine's load.
+
+========  ======  ===================
+Bench     Runs    Seconds per run
+========  ======  ===================
+wake      3       about 970
+clamp     3       589 to 610
+pce       7       77 to 79
+pgood     90      about 8
+idle      1       76
+clampac   3       under 1
+switch    3       about 1
+========  ======  ===================
+
+3. Start offsets of the pce bench
+=================================
+
+``make offsets`` ran the pce bench at -15 dBm and tt on commit a9e0654 (the
+core, bench and network are unchanged since) from the nominal starts and with
+every start 0.2 V above and below, and once from a VDD start of 0.3 V with
+only 200 cycles of settling.
+
+=================  ============
+Starts             pce_pct (%)
+=================  ============
+nominal            67.12
+0.2 V above        69.65
+0.2 V below        67.31
+VDD at 0.3 V       refused, VDD drifts 1.43 %
+=================  ============
+
+The three efficiencies differ by up to 2.54 points, 3.8 % of the PCE, against
+the 1 % that the case asks, so it is open. The far start trips the drift
+check as it must.
+
+4. Load switch closing onto VMCU capacitance
+============================================
+
+The table below is from hand runs of the charge-sharing case of the switch
+bench (47 pF of storage at 1.5 V fed by 15 uA, SW_ON rising at 0.2 us,
+100 kOhm on VMCU) with the VMCU capacitance changed by hand. It gives the
+lowest rail.
+
+==========  =======  =======  =======
+VMCU (pF)   tt (V)   ss (V)   ff (V)
+==========  =======  =======  =======
+10          1.398
+12          1.357
+15          1.299    1.315    1.289
+20          1.217    1.233    1.205
+30          1.088
+40          0.996
+==========  =======  =======  =======
+
+5. Oxide stress at 0 dBm with the rail held
+===========================================
+
+A hand copy of the pce bench at 0 dBm and tt, with the rail held at 1.9 V
+through 10 Ohm in place of the clamp, read 2.87 V across an oxide. The gate of
+M1 fell to -0.46 V while its drain peaked at 2.42 V, and G2 peaked at 2.71 V
+while RFP fell to -0.12 V. The same copy with the coupling ratios cut to about
+0.3 on the NMOS gates and 0.25 on the PMOS gates collapsed the rail to about
+0.5 V, so that attempt was not kept.
+
+6. Clamp start-up overshoot
+===========================
+
+The clamp bench was shortened to 1.5 us for these runs at ss, where the
+overshoot peaks near 0.59 us. The sense diode's current was raised k times by
+cutting the resistor to 1/k, with the diode either widened k times or repeated
+k times.
+
+==========================  ============  ==============
+Sense diode                 Rail peak (V)  Settled (V)
+==========================  ============  ==============
+one, 0.42/12 um             1.983         1.850
+one, 0.84/12 um             1.975         1.923
+one, 1.68/12 um             1.973         1.954
+one, 3.36/12 um             1.981         1.976
+three of 0.42/12 um         1.880         1.850
+four of 0.42/12 um          1.868         1.850
+==========================  ============  ==============
+
+The wider diodes raised the settled level through their threshold, so three
+narrow copies were kept.
+
+7. Sequencer on transistors
+===========================
+
+The sequencer's cell netlist was run by hand in ngspice at tt and 1.5 V, with
+a 4 MHz clock and PG and PD driven through sky130_fd_sc_hd__buf_1 on a
+separate supply and the load switch on SW_ON. The events are listed below.
+
+===================  ==========  ===============================
+Event                Time (us)   Clock edges
+===================  ==========  ===============================
+PG rises             0.625
+SW_ON rises          2.502       8 after PG
+RST_N rises          3.501       12 after PG
+PD rises             6.125
+RST_N falls          6.751       first edge after the synchroniser
+SW_ON falls          7.002       one edge later
+PD falls             10.125
+SW_ON rises again    12.002      8 after PD falls
+RST_N rises again    13.001      12 after PD falls
+===================  ==========  ===============================
+
+The sequencer drew 0.086 uA after release and 0.086 uA with PD held, against
+0.532 uA while waiting with every flip-flop clocked.
+
+8. Wake waveform at tt
+======================
+
+A hand run of the wake deck at tt on commit a9e0654, with ngspice's output
+interpolated to 5 ns and written by wrdata, gave the plot of the datasheet
+and the figures below. It printed the same release time as the CI run to
+within 2 ns.
+
+- PGOOD rose to 0.43 V for about 30 ns at 1.145 us, while VDD was 1.06 V.
+  That is below half the rail, but it is a glitch on the sequencer's
+  asynchronous reset, and a 5 ns grid may not show its peak.
+- Before the flip-flops' reset took hold, RST_N followed VDD up to 0.41 V at
+  0.68 us, with VDD at 0.70 V. The switch is open then, so the MCU is not
+  supplied.
+- VDD fell from 1.65 V to 1.48 V when the switch closed at about 3.7 us, and
+  recovered to 1.60 V by 6 us.

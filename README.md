@@ -40,7 +40,47 @@ pulling the rail below the falling threshold of power-good.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives every row of the specification as the CI run of
+`signoff run signoff/galux.toml` on commit b76a64f measured it. Every figure
+is from the schematic netlists, since no layout is drawn yet, and is the worst
+over the corners that the row names (tt, ss and ff unless it says otherwise).
+The verdict of that run is SIGNOFF OPEN, and the open items are listed in
+`signoff/pending`.
+
+| Row | Limit | Worst | At | Netlist | Status |
+|-----|-------|-------|----|---------|--------|
+| main_typ, VMCU 10 us after -10 dBm onset | at least 1.0 V | 1.604 V | tt | schematic | met |
+| main, the same at every corner | at least 1.0 V | 1.474 V | ff | schematic | met |
+| sensitivity, rail across 100 kOhm at -12 dBm | at least 1.0 V | 1.421 V | ff | schematic core (extracted required) | met on the schematic |
+| pce_m15, PCE at -15 dBm | at least 30 % | 61.4 % | ff | schematic core (extracted required) | met on the schematic |
+| pce_m25, PCE at -25 dBm, stretch | at least 15 % | refused on drift (-0.81 %) | tt | schematic core | not measured |
+| wake_release, reset release | at most 8 us | 4.75 us | ff | schematic | met |
+| wake_held, reset assertions to 10 us | 0 | 0 | all | schematic | met |
+| pg_rise, 3 sigma of 30 samples | at most 1.45 V | 1.440 V | ss | schematic | met |
+| pg_fall, 3 sigma of 30 samples | at least 1.0 V | 1.013 V | ff | schematic | met |
+| pg_hyst, 3 sigma of 30 samples | at least 50 mV | 67.1 mV | ff | schematic | met |
+| clamp, highest rail at 0 dBm | at most 1.95 V | 1.881 V | ss | schematic | met |
+| clamp_pm, clamp loop phase margin | at least 45 deg | 79.3 deg | ss | schematic | met |
+| idle, detector, clamp and sequencer at 1.5 V | at most 1.8 uA | 1.415 uA | tt | schematic, sequencer as cells | met |
+| dynamic_range | at least 6 dB | | | model | not built yet |
+| peak_pce, stretch | at least 60 % | | | model | not built yet |
+| model_match | at most 5 % | | tt, ss | model | not built yet |
+| logic_bench, logic_reset | 0 | | | Icarus | not built yet |
+| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | | | OpenROAD | not built yet |
+
+The project adds three rows of its own, measured in the same run.
+
+| Row | Limit | Worst | At | Netlist | Status |
+|-----|-------|-------|----|---------|--------|
+| oxide, highest voltage across a rectifier oxide at 0 dBm | at most 2.0 V | 2.886 V | ss | schematic | missed |
+| switch_drop, load switch drop at 18 uA | at most 50 mV | 20.1 mV | ss | schematic | met |
+| switch_leak, load switch off leakage | at most 0.5 uA | 0.0016 uA | ff | schematic | met |
+
+The whole CI run took 996 s on 8 cores. Each wake run took about 970 s,
+each clamp run about 600 s, each pce run about 78 s, each pgood sample about
+8 s and the idle run 76 s, as the CI log lists them. Before the bench list
+was frozen, one wake run was timed at tt on the first complete netlist, and
+it took 17 min 53 s of CPU time.
 
 ## 3. Use
 
@@ -60,7 +100,8 @@ are not built yet and stop with an error.
 
 ## 4. Tools
 
-The project needs ngspice, Yosys with `read_slang`, Icarus Verilog, Python 3,
+The project needs ngspice, Yosys with `read_slang`, Icarus Verilog, Python 3
+with NumPy (for `make match`) and matplotlib (for `scripts/plot_wake.py`),
 the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which
 judges every row of the specification. `signoff run` ends in one verdict line,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
@@ -79,4 +120,4 @@ The source tree is laid out as below.
 | `benches/` | ngspice testbenches, one a bench of `signoff/galux.toml` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/cases/` | The project's own test inputs |
-| `doc/` | Design review table and design failures |
+| `doc/` | Datasheet, design review table, design failures and bench records |
