@@ -92,16 +92,16 @@ overshoot peaks near 0.59 us. The sense diode's current was raised k times by
 cutting the resistor to 1/k, with the diode either widened k times or repeated
 k times.
 
-==========================  ============  ==============
+==========================  =============  ==============
 Sense diode                 Rail peak (V)  Settled (V)
-==========================  ============  ==============
-one, 0.42/12 um             1.983         1.850
-one, 0.84/12 um             1.975         1.923
-one, 1.68/12 um             1.973         1.954
-one, 3.36/12 um             1.981         1.976
-three of 0.42/12 um         1.880         1.850
-four of 0.42/12 um          1.868         1.850
-==========================  ============  ==============
+==========================  =============  ==============
+one, 0.42/12 um             1.983          1.850
+one, 0.84/12 um             1.975          1.923
+one, 1.68/12 um             1.973          1.954
+one, 3.36/12 um             1.981          1.976
+three of 0.42/12 um         1.880          1.850
+four of 0.42/12 um          1.868          1.850
+==========================  =============  ==============
 
 The wider diodes raised the settled level through their threshold, so three
 narrow copies were kept.

@@ -27,7 +27,7 @@ Pin       Direction  Function
 RFP, RFN  input      Differential RF from the matching network
 VDD       inout      Rectified rail and storage capacitor
 VSS       ground     Ground and substrate
-VMCU      output     MCU supply behind the load switch
+VMCU      output     MCU supply behind the switch, at most 0.2 of storage C
 CLK       input      4 MHz clock from the always-on domain
 PD        input      Power-down request, active high
 RST_N     output     MCU reset, active low
