@@ -5,11 +5,12 @@ GALUX Design Review
 1. Scope
 ========
 
-The block plan was reviewed before design by reading it against the
-specification, and a second reading later added three cases. Each finding
-below was worked as a concrete case at its worst corner. The table gives the
-case, its severity, the fix that the design carries and the run that covers
-it. A finding whose run is not built yet says so.
+The findings below come from a reading of the block plan against the
+specification before any circuit was designed, and three more cases from a
+second reading. Each is stated as a concrete failing case at its worst
+corner. The table gives the case, its severity, the fix that the design
+carries and the run that covers it. A finding whose run is not built yet says
+so.
 
 2. Findings of the plan review
 ==============================
