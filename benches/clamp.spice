@@ -46,20 +46,24 @@ meas tran rail_early avg v(vdd) from=5u to=5.5u
 meas tran rail_late  avg v(vdd) from=5.5u to=6u
 
 * Oxide stress over the rectifier's devices, whole run
-* Each pair is a gate against a source, drain or body of M1 to M6 and D1 to D8.
-* D1 and D2 hold their gates at VSS over a well on VDD, hence the rail itself.
 let g1 = v(xdut.xrect.g1)
 let g2 = v(xdut.xrect.g2)
 let g3 = v(xdut.xrect.g3)
 let g4 = v(xdut.xrect.g4)
 let g5 = v(xdut.xrect.g5)
 let g6 = v(xdut.xrect.g6)
+let rp = v(rfp)
+let rn = v(rfn)
+let vr = v(vdd)
+.include $ROOT/benches/oxide_pairs.spice
 let oxide_max_v = 0
-foreach pair abs(v(vdd)) abs(g1) abs(g1-v(rfp)) abs(g3) abs(g3-v(rfn)) abs(g2-v(vdd)) abs(g2-v(rfp)) abs(g4-v(vdd)) abs(g4-v(rfn)) abs(g5) abs(g5-g2) abs(g5-v(rfp)) abs(g6) abs(g6-g4) abs(g6-v(rfn))
-  let stress = vecmax($pair)
+let pair = 0
+while pair < 15
+  let stress = vecmax(ox_$&pair)
   if stress > oxide_max_v
     let oxide_max_v = stress
   end
+  let pair = pair + 1
 end
 echo "oxide_max_v = $&oxide_max_v"
 

@@ -168,21 +168,7 @@ let g6 = v(xcore.g6)
 let rp = v(RFP)
 let rn = v(RFN)
 let vr = v(VDD)
-let ox_0  = abs(g1 - rp)
-let ox_1  = abs(g1)
-let ox_2  = abs(g3 - rn)
-let ox_3  = abs(g3)
-let ox_4  = abs(g2 - rp)
-let ox_5  = abs(g2 - vr)
-let ox_6  = abs(g4 - rn)
-let ox_7  = abs(g4 - vr)
-let ox_8  = abs(g5 - rp)
-let ox_9  = abs(g5 - g2)
-let ox_10 = abs(g5)
-let ox_11 = abs(g6 - rn)
-let ox_12 = abs(g6 - g4)
-let ox_13 = abs(g6)
-let ox_14 = abs(vr)
+.include $ROOT/benches/oxide_pairs.spice
 let oxide_max_v = 0
 let pair = 0
 while pair < 15

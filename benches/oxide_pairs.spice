@@ -1,0 +1,24 @@
+* ==============================================================================
+* oxide_pairs.spice           Oxide stress pairs of the rectifier core
+* ==============================================================================
+* Control lines. The including deck first sets g1 to g6 to the core's gate
+* nodes and rp, rn and vr to RFP, RFN and VDD, then takes the maximum of
+* ox_0 to ox_14 over its own window.
+* Each pair is a gate against a source, drain or body of M1 to M6 and D1 to
+* D8. D1 and D2 hold their gates at VSS over a well on VDD, hence ox_14.
+
+let ox_0  = abs(g1 - rp)
+let ox_1  = abs(g1)
+let ox_2  = abs(g3 - rn)
+let ox_3  = abs(g3)
+let ox_4  = abs(g2 - rp)
+let ox_5  = abs(g2 - vr)
+let ox_6  = abs(g4 - rn)
+let ox_7  = abs(g4 - vr)
+let ox_8  = abs(g5 - rp)
+let ox_9  = abs(g5 - g2)
+let ox_10 = abs(g5)
+let ox_11 = abs(g6 - rn)
+let ox_12 = abs(g6 - g4)
+let ox_13 = abs(g6)
+let ox_14 = abs(vr)
