@@ -98,16 +98,18 @@ The findings of the plan review are listed below.
      - A device-voltage budget of 2.0 V across any rectifier oxide at
        0 dBm.
      - The clamp bench prints oxide_max_v, which the project's own row
-       ``oxide`` holds to 2.0 V at every corner. It reads 2.89 V at ss, so
-       the row is open and the datasheet states the limit of use.
+       ``oxide`` holds to 2.0 V at every corner. It reads 2.89 V at ss in
+       the CI run of commit b76a64f (schematic), so the row is open and the
+       datasheet states the limit of use.
    * - DR-10
      - Bias nodes settle with time constants of 10 us to 1 ms, so a short
        run from typed starts prints a transient.
      - false result
      - The pce deck settles every bias node inside the run and refuses
        pce_pct when VDD drifts more than 0.5 % over its window.
-     - ``make offsets``. Starts 0.2 V apart give 67.1 %, 69.7 % and
-       67.3 %, which misses 1 %, so the case is open. The far start trips
+     - ``make offsets``. On commit a9e0654 (schematic) starts 0.2 V apart
+       gave 67.1 %, 69.7 % and 67.3 %, which misses 1 %, so the case is
+       open. The far start trips
        the drift check. The result is in the bench records.
    * - DR-11
      - Three long wake runs, 90 pgood runs and the faults add to about
@@ -115,8 +117,8 @@ The findings of the plan review are listed below.
      - margin
      - The pgood ramps are fast, one wake run was timed first and the
        faults aim at short benches.
-     - CI log lists each bench run's time. The whole run took about
-       17 minutes on 8 cores.
+     - CI log lists each bench run's time. The CI run of commit
+       b76a64f took about 17 minutes on 8 cores.
 
 3. Cases of the second reading
 ==============================
@@ -140,7 +142,8 @@ The second reading of the plan added the cases below.
      - The M5 and M6 gate swing is divided by a capacitor to VSS.
        oxide_max_v covers M1 to M6 and D1 to D8.
      - Project row ``oxide`` on the clamp bench at every corner, which is
-       missed at 2.89 V and listed as open.
+       missed at 2.89 V (CI run of commit b76a64f, schematic) and listed as
+       open.
    * - SR-2
      - Tens of pF on VMCU share the storage charge when the switch closes,
        VDD falls below the falling threshold and the sequence repeats.

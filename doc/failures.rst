@@ -3,7 +3,9 @@ GALUX Design Failures
 =====================
 
 Each design failure met while building GALUX is noted here with its cause and
-its fix, block by block.
+its fix, block by block. The figures are from the schematic netlists, in hand
+runs of the block's own bench while it was designed, unless a note names a CI
+run.
 
 1. Rectifier core
 =================
@@ -83,9 +85,9 @@ outside sign-off, which pairs ss with high resistors. This is open.
 2.4 Start-up overshoot at 0 dBm
 -------------------------------
 
-From a 0 V start at 0 dBm the rail overshot its clamped level by 133 mV at
-ss and reached 1.984 V, over the 1.95 V limit, although the static knee was
-1.88 V. A single diode at 60 nA charges the shunt's gate too slowly for the
+In the first CI run (commit 44fd88f), from a 0 V start at 0 dBm, the rail
+overshot its clamped level by 133 mV at ss and reached 1.984 V, over the
+1.95 V limit, although the static knee was 1.88 V. A single diode at 60 nA charges the shunt's gate too slowly for the
 rail's rise of about 3.5 V/us. A wider diode lowered the overshoot but raised
 the knee by up to 130 mV through its threshold. Three narrow diodes in
 parallel on a third of the resistance keep the knee and cut the overshoot to
