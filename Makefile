@@ -56,8 +56,7 @@ offsets:
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 test-measure:
-	bash tests/cases/pce_rc/run.sh
-	bash tests/cases/measure/run.sh
+	@status=0; for script in tests/cases/*/run.sh; do bash $$script || status=1; done; exit $$status
 
 test-rtl:
 	@mkdir -p build

@@ -1,6 +1,7 @@
 # ==============================================================================
 # spice_run.py                Plain ngspice runs for the known-answer tests
 # ==============================================================================
+import math
 import pathlib
 import re
 import subprocess
@@ -23,3 +24,54 @@ def run_deck(text, folder, name, minutes=10):
             figures[found.group(1)] = float(found.group(2))
     errors = [line for line in output.splitlines() if re.match(r"\s*(Error|error)\b", line)]
     return result.returncode, figures, errors
+
+
+# ------------------------------------------------------------------------------
+# Deck building
+# ------------------------------------------------------------------------------
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:g} {value:g}" for time, value in points) + ")"
+
+
+def step(level_before, level_after, at, edge=2e-9):
+    return [(0, level_before), (at, level_before), (at + edge, level_after)]
+
+
+def pulses(level_low, level_high, rise_at, drops, width=100e-9, edge=2e-9):
+    """Low, then high from rise_at, with short drops to low at the given times."""
+    points = [(0, level_low), (rise_at, level_low), (rise_at + edge, level_high)]
+    for start in drops:
+        points += [(start, level_high), (start + edge, level_low),
+                   (start + width, level_low), (start + width + edge, level_high)]
+    return points
+
+
+def deck(title, sources, stop, lines_file):
+    measure = pathlib.Path(lines_file).read_text()
+    body = [title]
+    for name, (kind, node, points) in sources.items():
+        if kind == "v":
+            body += [f"V{name} {node} 0 {pwl(points)}", f"R{name} {node} 0 1k"]
+        else:
+            body += [f"V{name} {node} 0 0", f"I{name} 0 {node} {pwl(points)}"]
+    body += [".control", f"tran 1n {stop:g}", measure, ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Judging
+# ------------------------------------------------------------------------------
+def judge(answer, figures, errors, tolerance=0.01):
+    problems = []
+    for name, want in answer.items():
+        got = figures.get(name)
+        if want is None:
+            if got is not None and math.isfinite(got) and not errors:
+                problems.append(f"{name} printed as {got:g} with no error")
+        elif got is None:
+            problems.append(f"{name} missing")
+        elif abs(got - want) > tolerance * max(abs(want), 1):
+            problems.append(f"{name} {got:.5g}, expected {want:.5g}")
+        elif errors:
+            problems.append(f"error printed: {errors[0].strip()[:80]}")
+    return problems

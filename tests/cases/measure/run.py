@@ -9,49 +9,15 @@ includes the lines inside its .control block after a transient, runs plain
 ngspice and compares the printed figures with the answer.
 """
 
-import math
 import pathlib
 import sys
 import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from spice_run import run_deck  # noqa: E402
+from spice_run import deck, judge, pulses, run_deck, step  # noqa: E402
 
 ROOT = HERE.parents[2]
-TOLERANCE = 0.01
-
-
-# ------------------------------------------------------------------------------
-# Deck building
-# ------------------------------------------------------------------------------
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:g} {value:g}" for time, value in points) + ")"
-
-
-def step(level_before, level_after, at, edge=2e-9):
-    return [(0, level_before), (at, level_before), (at + edge, level_after)]
-
-
-def pulses(level_low, level_high, rise_at, drops, width=100e-9, edge=2e-9):
-    """Low, then high from rise_at, with short drops to low at the given times."""
-    points = [(0, level_low), (rise_at, level_low), (rise_at + edge, level_high)]
-    for start in drops:
-        points += [(start, level_high), (start + edge, level_low),
-                   (start + width, level_low), (start + width + edge, level_high)]
-    return points
-
-
-def deck(title, sources, stop, lines_file):
-    measure = (ROOT / "benches" / lines_file).read_text()
-    body = [title]
-    for name, (kind, node, points) in sources.items():
-        if kind == "v":
-            body += [f"V{name} {node} 0 {pwl(points)}", f"R{name} {node} 0 1k"]
-        else:
-            body += [f"V{name} {node} 0 0", f"I{name} 0 {node} {pwl(points)}"]
-    body += [".control", f"tran 1n {stop:g}", measure, ".endc", ".end"]
-    return "\n".join(body) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -96,27 +62,11 @@ CASES = [
 ]
 
 
-def judge(answer, figures, errors):
-    problems = []
-    for name, want in answer.items():
-        got = figures.get(name)
-        if want is None:
-            if got is not None and math.isfinite(got) and not errors:
-                problems.append(f"{name} printed as {got:g} with no error")
-        elif got is None:
-            problems.append(f"{name} missing")
-        elif abs(got - want) > TOLERANCE * max(abs(want), 1):
-            problems.append(f"{name} {got:.5g}, expected {want:.5g}")
-        elif errors:
-            problems.append(f"error printed: {errors[0].strip()[:80]}")
-    return problems
-
-
 def main():
     passed = failed = 0
     with tempfile.TemporaryDirectory(prefix="measure_") as folder:
         for name, lines, sources, stop, answer in CASES:
-            _, figures, errors = run_deck(deck(f"{name} known-answer case", sources, stop, lines), folder, name)
+            _, figures, errors = run_deck(deck(f"{name} known-answer case", sources, stop, ROOT / "benches" / lines), folder, name)
             problems = judge(answer, figures, errors)
             print(f"  {name}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
             passed += not problems
