@@ -50,38 +50,7 @@ let sweep_ratio = 250u/sweep_start
 set start = $&sweep_start
 set ratio = $&sweep_ratio
 
-* bias sweep, knee current to 0 dBm current
-set pm_worst = 180
-set knee_v = 0
-foreach step 0 0.333333 0.666667 1
-  let bias = $start*$ratio^$step
-  set bias_now = $&bias
-  alter IBIAS dc = $bias_now
-  op
-  let rail = v(vdd)
-  if rail < 1.6 or rail > 1.95
-    echo "Error: operating point of $&rail V at a bias of $bias_now A lies outside 1.6 V to 1.95 V"
-  end
-  set knee_v = $&rail
-
-  ac dec 40 1k 10g
-  let loop_gain = -v(tap)/v(gate)
-  let gain_db = db(loop_gain)
-  let phase_deg = 180/pi*cph(loop_gain)
-  * Below unity gain everywhere the loop cannot ring, so it counts as 180 degrees.
-  let margin = 180
-  if gain_db[0] > 0
-    meas ac unity_phase_deg find phase_deg when gain_db=0 fall=1
-    let margin = 180 + unity_phase_deg
-  end
-  echo "point: bias $bias_now A, rail $knee_v V, margin $&margin deg"
-  if margin < $pm_worst
-    set pm_worst = $&margin
-  end
-end
-
-echo "pm_deg = $pm_worst"
-echo "knee_v = $knee_v"
+.include $ROOT/benches/clampac_measure.spice
 .endc
 
 .end

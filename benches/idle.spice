@@ -22,6 +22,7 @@ Vswitch vdd vdd_switch 0
 Xpgood  vdd_pgood 0 pg pgood_det
 Xclamp  vdd_clamp 0 clamp
 Xseq    clk pg pd sw_on rst_n vdd_seq 0 sequencer
+Xhold   vdd_seq 0 pg rst_n reset_hold
 Xswitch vdd_switch vmcu sw_on 0 load_switch
 Rmcu    vmcu 0 100k
 Cmcu    vmcu 0 9.4p
@@ -40,10 +41,17 @@ Rpd     pd_src pd_in 1k
 Xpd     pd_in 0 0 aon aon pd sky130_fd_sc_hd__buf_1
 
 .save v(vdd) v(rst_n) v(sw_on) i(vpgood) i(vclamp) i(vseq)
-.options method=gear
+.param step_max = 0.5n
+.csparam step_max = {step_max}
+
+* trtol=1 holds the truncation error near the flip-flops' internal edges. At
+* the default of 7 a 0.5 ns step let the reset synchroniser's first stage set
+* and clear on every gated clock edge at ff and 70 C, and reset was never
+* released.
+.options method=gear trtol=1
 
 .control
-tran 0.5n 12u 0 0.5n
+tran $&step_max 12u 0 $&step_max
 
 .include $ROOT/benches/idle_measure.spice
 .endc

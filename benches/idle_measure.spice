@@ -9,6 +9,7 @@ meas tran pgood_on  avg i(vpgood) from=6u to=8u
 meas tran clamp_on  avg i(vclamp) from=6u to=8u
 meas tran seq_on    avg i(vseq)   from=6u to=8u
 meas tran rst_on    avg v(rst_n)  from=6u to=8u
+meas tran rail_on   avg v(vdd)    from=6u to=8u
 
 * Powered down with the switch open
 meas tran pgood_pd  avg i(vpgood) from=10u to=12u
@@ -18,7 +19,9 @@ meas tran rst_pd    avg v(rst_n)  from=10u to=12u
 meas tran sw_pd     avg v(sw_on)  from=10u to=12u
 
 * Both windows must be in the state that they are named for
-if rst_on < 0.8*1.5
+let released_frac = rst_on/rail_on
+echo "released_frac = $&released_frac"
+if released_frac < 0.8
   echo "Error: RST_N is not released in the first window, $&rst_on V"
 end
 if (rst_pd > 0.1) or (sw_pd > 0.1)

@@ -3,9 +3,10 @@
 * ==============================================================================
 * Control lines. The including deck first sets g1 to g6 to the core's gate
 * nodes and rp, rn and vr to RFP, RFN and VDD, then takes the maximum of
-* ox_0 to ox_14 over its own window.
+* ox_0 to ox_13 (ox_count pairs) over its own window.
 * Each pair is a gate against a source, drain or body of M1 to M6 and D1 to
-* D8. D1 and D2 hold their gates at VSS over a well on VDD, hence ox_14.
+* D8. Every diode gate sits on a gate node or on VSS, and the bleed resistors
+* have no oxide.
 
 let ox_0  = abs(g1 - rp)
 let ox_1  = abs(g1)
@@ -21,4 +22,4 @@ let ox_10 = abs(g5)
 let ox_11 = abs(g6 - rn)
 let ox_12 = abs(g6 - g4)
 let ox_13 = abs(g6)
-let ox_14 = abs(vr)
+let ox_count = 14

@@ -6,37 +6,28 @@ GALUX rectifier core efficiency at 433 MHz into 100 kOhm
 * ------------------------------------------------------------------------------
 * Drive and load
 * ------------------------------------------------------------------------------
+.include $ROOT/benches/rf_drive.spice
 .param pin_dbm   = -15
-.param pin_level = {pin_dbm}
-.param f0        = 433e6
-.param rsource   = 50
-.param q_coil    = 40
 .param rload     = 100k
 .param cload     = 10p
-.param pavail    = {1e-3*pwr(10, pin_level/10)}
-.param vsource   = {sqrt(8*rsource*pavail)}
-
-.include $ROOT/benches/match.spice
-.param rcoil     = {2*3.14159265358979*f0*lmatch/q_coil}
 
 * ------------------------------------------------------------------------------
 * Start values
 * ------------------------------------------------------------------------------
-* Settled bias levels at typical against pin_dbm, fitted from earlier runs.
-* start_shift moves every start at once.
+* VDD starts where 30 % of the available power would hold it across the load,
+* and the gate nodes at the levels that their bleed resistors give at low power.
+* Neither depends on the corner. start_shift moves every start at once.
 .param start_shift = 0
-.param shift_level = {start_shift}
-.param vdd_est   = {max(0.15, 1.05 + 0.14*(pin_level + 15))}
-.param gn_est    = {0.33}
-.param gp_est    = {vdd_est - 0.2}
-.param gw_est    = {-0.32 + 0.29*max(0, 1 + pin_level/12)}
-.param vdd_start = {vdd_est + shift_level}
-.param gn_start  = {gn_est + shift_level}
-.param gp_start  = {gp_est + shift_level}
-.param gw_start  = {gw_est + shift_level}
+.param pin_level   = {pin_dbm}
+.param pavail      = {1e-3*pwr(10, pin_level/10)}
+.param vdd_est     = {sqrt(0.3*pavail*rload)}
+.param vdd_start   = {vdd_est + start_shift}
+.param gn_start    = {vdd_est + start_shift}
+.param gp_start    = {vdd_est/2 + start_shift}
+.param gw_start    = {start_shift}
 
 * Settling time and measuring windows, each a whole number of RF cycles
-.param settle_cycles = 15000
+.param settle_cycles = 6000
 .param window_cycles = 866
 .param tsettle   = {settle_cycles/f0}
 .param twindow   = {window_cycles/f0}
@@ -52,22 +43,9 @@ GALUX rectifier core efficiency at 433 MHz into 100 kOhm
 .csparam f0        = {f0}
 
 * ------------------------------------------------------------------------------
-* Source and matching network
+* Source, matching network and pin current probes
 * ------------------------------------------------------------------------------
-* The source floats on 1 GOhm, so the inductors leave the pins' common mode to
-* the bridge.
-Vrf      src_p  src_n  sin(0 {vsource} {f0})
-Rsrc_p   src_p  net_p  {rsource/2}
-Rsrc_n   src_n  net_n  {rsource/2}
-Rfloat   src_n  0      1g
-
-Lcoil_p  net_p  coil_p {lmatch}
-Rcoil_p  coil_p pin_p  {rcoil}
-Lcoil_n  net_n  coil_n {lmatch}
-Rcoil_n  coil_n pin_n  {rcoil}
-Cshunt   pin_p  pin_n  {cshunt}
-
-* Pin current probes
+Xdrive   pin_p  pin_n  rf_drive
 Vprobe_p pin_p  RFP    0
 Vprobe_n pin_n  RFN    0
 
@@ -84,17 +62,16 @@ Rload    VDD 0 {rload}
 +   v(xcore.g2)={gp_start} v(xcore.g4)={gp_start}
 +   v(xcore.g5)={gw_start} v(xcore.g6)={gw_start}
 
-.save v(RFP) v(RFN) v(VDD) i(Vprobe_p) i(Vprobe_n) i(Lcoil_p) i(Lcoil_n)
+.save v(RFP) v(RFN) v(VDD) i(Vprobe_p) i(Vprobe_n) l.xdrive.lcoil_p#branch l.xdrive.lcoil_n#branch
 +   v(xcore.g1) v(xcore.g2) v(xcore.g3) v(xcore.g4) v(xcore.g5) v(xcore.g6)
 .options method=trap
 
 * ------------------------------------------------------------------------------
 * Settling run
 * ------------------------------------------------------------------------------
-* The gate nodes and VDD settle together with time constants near 10 us at
-* -15 dBm and a slow ring between them, which defeats a per-node extrapolation,
-* so the run settles for settle_cycles before its two measuring windows. The
-* windows' node means are printed, so a run that has not settled shows.
+* Every gate node has a bleed resistor, so the slowest mode settles within a
+* few microseconds at any power. The windows' node means are printed, so a run
+* that has not settled shows.
 .control
 tran $&step_max $&tstop 0 $&step_max
 let tb = tsettle
@@ -126,7 +103,7 @@ let drift_pct = 100*2*(vout_late - vout_early)/vout_v
 * power into the load, the pins and the coil resistors
 let p_load = v(VDD)*v(VDD)/rload
 let p_pins = v(RFP)*i(Vprobe_p) + v(RFN)*i(Vprobe_n)
-let p_coil = rcoil*(i(Lcoil_p)*i(Lcoil_p) + i(Lcoil_n)*i(Lcoil_n))
+let p_coil = rcoil*(l.xdrive.lcoil_p#branch^2 + l.xdrive.lcoil_n#branch^2)
 meas tran load_w avg p_load from=$&tc to=$&td
 meas tran pins_w avg p_pins from=$&tc to=$&td
 meas tran coil_w avg p_coil from=$&tc to=$&td
@@ -171,7 +148,7 @@ let vr = v(VDD)
 .include $ROOT/benches/oxide_pairs.spice
 let oxide_max_v = 0
 let pair = 0
-while pair < 15
+while pair < ox_count
   meas tran ox_peak max ox_$&pair from=$&tc to=$&td
   if ox_peak > oxide_max_v
     let oxide_max_v = ox_peak

@@ -1,18 +1,18 @@
 * ==============================================================================
 * rf_drive.spice              433 MHz source and matching network
 * ==============================================================================
-* The decks set pin_dbm, the available power of the 50 Ohm source, and include
-* benches/match.spice for the network's values.
+* The decks set pin_dbm, the available power of the 50 Ohm source.
 
 .include $ROOT/benches/match.spice
 
-.subckt rf_drive RFP RFN
 .param f0      = 433e6
 .param rsource = 50
 .param q_coil  = 40
+.param rcoil   = {2*3.14159265358979*f0*lmatch/q_coil}
+
+.subckt rf_drive RFP RFN
 .param pavail  = {1e-3*pwr(10, pin_dbm/10)}
 .param vsource = {sqrt(8*rsource*pavail)}
-.param rcoil   = {2*3.14159265358979*f0*lmatch/q_coil}
 
 * Differential source
 * The source floats on 1 GOhm, so the network leaves the pins' common mode to

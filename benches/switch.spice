@@ -43,9 +43,9 @@ meas tran vdrop_end find v(vdd_drop)  at=6u
 meas tran vmcu_end  find v(vmcu_drop) at=6u
 meas tran ileak_end find vleak#branch at=6u
 let drop_mv = 1000*(vdrop_end - vmcu_end)
-let leak_ua = -1e6*ileak_end
+let leak_na = -1e9*ileak_end
 echo "drop_mv = $&drop_mv"
-echo "leak_ua = $&leak_ua"
+echo "leak_na = $&leak_na"
 
 * Deepest fall of the storage rail below its highest level so far
 * The rail climbs on the 15 uA until the switch conducts, so the dip is taken

@@ -13,6 +13,7 @@ Xclamp  VDD VSS                    clamp
 * Power-good and wake-up
 Xpgood  VDD VSS PGOOD              pgood_det
 Xseq    CLK PGOOD PD sw_on RST_N VDD VSS  sequencer
+Xhold   VDD VSS PGOOD RST_N             reset_hold
 Xswitch VDD VMCU sw_on VSS         load_switch
 
 * Estimated wire loads

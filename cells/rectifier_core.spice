@@ -3,6 +3,11 @@
 * ==============================================================================
 * Half B mirrors half A device for device, with RFP and RFN swapped. Every MIM
 * bottom plate (c1) is on the gate side.
+*
+* Every gate node has a poly bleed, so its DC level is defined at any input
+* power and settles within a few microseconds. The bleeds set the low-power
+* levels (G1 at VDD, G2 at the opposite pin's mean, G5 at VSS), and the diodes
+* take over from about -18 dBm: D1 lowers G1, D7 lifts G2 and D5 keeps G5 low.
 
 .subckt rectifier_core RFP RFN VDD VSS
 
@@ -11,20 +16,23 @@
 * ------------------------------------------------------------------------------
 * Bridge
 XM1  RFP  G1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58 $ sets the RFP trough at -15 dBm
-XM2  VDD  G2   RFP  VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ wide enough to hold the 0 dBm overshoot near 0.5 V
+XM2  VDD  G2   RFP  VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ conducts on the RFP peak
 
 * NMOS gate coupling and bias
-XC1  RFN  G1   sky130_fd_pr__cap_mim_m3_1 w=5   l=5                                                    $ about 0.6 of the pin swing on G1
-XD1  VSS  VSS  G1   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ high threshold with back bias, holds G1 near 0.3 V
-XD3  VSS  VSS  G1   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ smallest lvt, return from VSS
+XC1  RFN  G1   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                      $ about 0.75 of the pin swing on G1
+XD1  G1   G1   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ starts lowering G1 near -18 dBm
+XD3  VSS  VSS  G1   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ return from VSS
+XRG1 G1   VDD  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=1084                                           $ 8 MOhm, G1 at VDD at low power
 
 * PMOS gate coupling and nested rectifier
-XC2  RFN  G2   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5                                                  $ about 0.7 of the pin swing on G2
-XM5  G2   G5   RFP  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak, low-power pull-down of G2
-XD7  G2   G2   RFP  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long, so G2 tracks the RFP peak without loading it
-XC5  RFN  G5   sky130_fd_pr__cap_mim_m3_1 w=2   l=2                                                    $ smallest coupling into M5
-XC7  VSS  G5   sky130_fd_pr__cap_mim_m3_1 w=6   l=6                                                    $ divides the G5 swing to about a fifth
-XD5  G5   G5   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak, lowers G5
+XC2  RFN  G2   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                      $ about 0.6 of the pin swing on G2
+XM5  G2   G5   RFP  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak, low-power pull-down of G2
+XD7  G2   G2   RFP  VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ lifts G2 toward VDD against RG2 from -18 dBm
+XRG2 G2   RFN  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=406                                            $ 3 MOhm to the opposite pin's mean
+XC5  RFN  G5   sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                      $ smallest coupling into M5
+XC7  VSS  G5   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                      $ divides the G5 swing to about a tenth
+XD5  G5   G5   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.35 ad=0.725  as=0.725  pd=5.58  ps=5.58  $ lowers G5
+XRG5 G5   VSS  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=271                                            $ 2 MOhm, G5 at VSS
 
 * ------------------------------------------------------------------------------
 * Half B, RFN
@@ -34,37 +42,40 @@ XM3  RFN  G3   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.35 ad=2.9    as=
 XM4  VDD  G4   RFN  VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ mirrors M2
 
 * NMOS gate coupling and bias
-XC3  RFP  G3   sky130_fd_pr__cap_mim_m3_1 w=5   l=5                                                    $ mirrors C1
-XD2  VSS  VSS  G3   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirrors D1
-XD4  VSS  VSS  G3   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirrors D3
+XC3  RFP  G3   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                      $ mirrors C1
+XD2  G3   G3   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ mirrors D1
+XD4  VSS  VSS  G3   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirrors D3
+XRG3 G3   VDD  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=1084                                           $ mirrors RG1
 
 * PMOS gate coupling and nested rectifier
-XC4  RFP  G4   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5                                                  $ mirrors C2
-XM6  G4   G6   RFN  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirrors M5
-XD8  G4   G4   RFN  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirrors D7
-XC6  RFP  G6   sky130_fd_pr__cap_mim_m3_1 w=2   l=2                                                    $ mirrors C5
-XC8  VSS  G6   sky130_fd_pr__cap_mim_m3_1 w=6   l=6                                                    $ mirrors C7
-XD6  G6   G6   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirrors D5
+XC4  RFP  G4   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                      $ mirrors C2
+XM6  G4   G6   RFN  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ mirrors M5
+XD8  G4   G4   RFN  VDD  sky130_fd_pr__pfet_01v8     w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58 $ mirrors D7
+XRG4 G4   RFP  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=406                                            $ mirrors RG2
+XC6  RFP  G6   sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                      $ mirrors C5
+XC8  VSS  G6   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                      $ mirrors C7
+XD6  G6   G6   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.35 ad=0.725  as=0.725  pd=5.58  ps=5.58  $ mirrors D5
+XRG6 G6   VSS  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=271                                            $ mirrors RG5
 
 * ------------------------------------------------------------------------------
 * Estimated parasitics
 * ------------------------------------------------------------------------------
 * MIM bottom plates to substrate, about 0.05 fF/um2 with fringe
-Cbp_g1  G1   VSS  1.3f  $ C1
-Cbp_g2  G2   VSS  1.1f  $ C2
-Cbp_g3  G3   VSS  1.3f  $ C3
-Cbp_g4  G4   VSS  1.1f  $ C4
+Cbp_g1  G1   VSS  1.8f  $ C1
+Cbp_g2  G2   VSS  1.8f  $ C2
+Cbp_g3  G3   VSS  1.8f  $ C3
+Cbp_g4  G4   VSS  1.8f  $ C4
 Cbp_g5  G5   VSS  2.0f  $ C5 and C7
 Cbp_g6  G6   VSS  2.0f  $ C6 and C8
 
 * Wiring
-Cw_g1   G1   VSS  2f    $ gate strap
-Cw_g2   G2   VSS  2f    $ gate strap
-Cw_g3   G3   VSS  2f    $ gate strap
-Cw_g4   G4   VSS  2f    $ gate strap
+Cw_g1   G1   VSS  3f    $ gate strap and bleed
+Cw_g2   G2   VSS  3f    $ gate strap and bleed
+Cw_g3   G3   VSS  3f    $ gate strap and bleed
+Cw_g4   G4   VSS  3f    $ gate strap and bleed
 Cw_g5   G5   VSS  1f    $ gate strap
 Cw_g6   G6   VSS  1f    $ gate strap
-Cw_rfp  RFP  VSS  5f    $ pin bus and pad route
-Cw_rfn  RFN  VSS  5f    $ pin bus and pad route
+Cw_rfp  RFP  VSS  8f    $ pin bus and pad route
+Cw_rfn  RFN  VSS  8f    $ pin bus and pad route
 
 .ends rectifier_core

@@ -71,13 +71,18 @@ def measure_core():
     """Run pce at typical and return the core's (rin, cin) at the fundamental."""
     command = ["signoff", "sim", CONFIG, "pce", "--corner", "tt",
                "--at", f"pin_dbm={PIN_DBM:g}"]
+    # signoff sim also judges the rows at this off-row power and exits 1 on a
+    # miss there, so the run is judged by its log instead.
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     logs = sorted(glob.glob(str(RUN_LOGS / "tt*" / "run.log")))
-    if result.returncode != 0 or len(logs) != 1:
+    if len(logs) != 1:
         sys.stdout.write(result.stdout + result.stderr)
         sys.exit("match.py: the pce run failed")
+    lines = pathlib.Path(logs[0]).read_text().splitlines()
+    if any(line.startswith("Error") for line in lines):
+        sys.exit(f"match.py: the pce run printed an error, see {logs[0]}")
     figures = {}
-    for line in pathlib.Path(logs[0]).read_text().splitlines():
+    for line in lines:
         found = re.match(r"(\w+) = ([-+0-9.eE]+)\s*$", line)
         if found:
             figures[found.group(1)] = float(found.group(2))

@@ -2,10 +2,12 @@
 # spice_run.py                Plain ngspice runs for the known-answer tests
 # ==============================================================================
 import math
+import os
 import pathlib
 import re
 import subprocess
 
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)(?:\s|$)")
 
 
@@ -13,8 +15,9 @@ def run_deck(text, folder, name, minutes=10):
     """Run a deck in folder. Returns (exit code, {name: value}, error lines)."""
     path = pathlib.Path(folder) / f"{name}.spice"
     path.write_text(text)
+    # The benches include their shared files through $ROOT, as under signoff.
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                            text=True, timeout=60 * minutes)
+                            text=True, timeout=60 * minutes, env=dict(os.environ, ROOT=str(ROOT)))
     output = result.stdout + result.stderr
     (pathlib.Path(folder) / f"{name}.log").write_text(output)
     figures = {}

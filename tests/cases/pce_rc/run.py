@@ -81,8 +81,16 @@ def known_deck():
 
 
 def without_source():
-    lines = known_deck().splitlines()
-    return "\n".join(line for line in lines if not line.startswith("Vrf ")) + "\n"
+    """The known deck with the RF source taken out of its drive subcircuit."""
+    drive = (ROOT / "benches" / "rf_drive.spice").read_text().replace("$ROOT", str(ROOT))
+    silent = "\n".join(line for line in drive.splitlines() if not line.startswith("Vrf "))
+    if silent == drive.rstrip("\n"):
+        raise SystemExit("pce_rc: no RF source to take out")
+    include = f".include {ROOT}/benches/rf_drive.spice"
+    text = known_deck()
+    if text.count(include) != 1:
+        raise SystemExit("pce_rc: the deck does not include the drive once")
+    return text.replace(include, silent)
 
 
 def with_broken_node():

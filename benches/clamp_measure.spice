@@ -1,0 +1,46 @@
+* ==============================================================================
+* clamp_measure.spice         Rail peak, oxide stress and settling at 0 dBm
+* ==============================================================================
+* Control lines, included inside the .control block of the clamp deck after
+* its 6 us transient, and by the known-answer tests of tests/cases/clamp_measure.
+
+* A short run would clip the windows below without a word, so it is refused.
+let run_end = time[length(time)-1]
+if run_end < 5.999u
+  echo "Error: the run ends at $&run_end s, before the settling windows"
+end
+
+* Rail and MCU supply peaks
+meas tran rail_max_v max v(vdd)  from=0 to=6u
+meas tran vmcu_max_v max v(vmcu) from=0 to=6u
+
+* Oxide stress over the rectifier's devices, whole run
+let g1 = v(xdut.xrect.g1)
+let g2 = v(xdut.xrect.g2)
+let g3 = v(xdut.xrect.g3)
+let g4 = v(xdut.xrect.g4)
+let g5 = v(xdut.xrect.g5)
+let g6 = v(xdut.xrect.g6)
+let rp = v(rfp)
+let rn = v(rfn)
+let vr = v(vdd)
+.include $ROOT/benches/oxide_pairs.spice
+let oxide_max_v = 0
+let pair = 0
+while pair < ox_count
+  let stress = vecmax(ox_$&pair)
+  if stress > oxide_max_v
+    let oxide_max_v = stress
+  end
+  let pair = pair + 1
+end
+echo "oxide_max_v = $&oxide_max_v"
+
+* Settling over the last microsecond
+meas tran rail_early avg v(vdd) from=5u   to=5.5u
+meas tran rail_late  avg v(vdd) from=5.5u to=6u
+let settle_mv = 1000*abs(rail_late - rail_early)
+echo "settle_mv = $&settle_mv"
+if settle_mv > 5
+  echo "Error: VDD has not settled, $&settle_mv mV between the last two windows"
+end
