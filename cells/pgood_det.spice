@@ -7,78 +7,72 @@
 * Reference
 * ------------------------------------------------------------------------------
 * The diode hangs from VDD, so REF sits one diode drop below the rail and the
-* pair below compares that drop with the top part of the divider.
-* long channel keeps the ss/ff spread of the drop near 15 mV
-XPREF   REF REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 10 MOhm sets about 30 nA
-XRREF1  REF RREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
-XRREF2  RREF VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
+* pair below compares that drop with the bottom of the divider.
+* 12 um runs the diode near 40 nA in moderate inversion, where its drop falls
+* about 1.05 mV/K instead of 1.35 mV/K at 4 um. Its gate couples REF to VDD
+* while it is off, and 5 MOhm bleeds that charge before the threshold.
+XPREF   REF REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRREF   REF VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
 
 * ------------------------------------------------------------------------------
 * Divider with hysteresis segment
 * ------------------------------------------------------------------------------
 * 20 MOhm in all, about 60 nA at the thresholds
-XRTOP1  VDD DT1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=600
-XRTOP2  DT1 DT2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=600
-XRTOP3  DT2 DT3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=600
-XRTOP4  DT3 DIV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=600
-XRBOT   DIV HYS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=285
-XRHYS   HYS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=110
-* Shorting XRHYS while PG is high moves DIV from 0.141 to 0.106 of VDD,
+XRTOP1  VDD DT1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=653
+XRTOP2  DT1 DT2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=653
+XRTOP3  DT2 DT3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=653
+XRTOP4  DT3 DIV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=653
+XRBOT   DIV HYS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=81
+XRHYS   HYS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=101
+* Shorting XRHYS while PG is high moves DIV from 0.065 to 0.030 of VDD,
 * which sets the hysteresis as a resistor ratio.
 XNHYS   HYS PG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* The tail has its own bias on a shorter diode, so the comparator is awake and
-* reads below threshold from about 0.8 V, before REF comes up. Biased from REF
-* it woke near 1.0 V and its settling pulsed PG high on a fast ramp.
-XPBIAS  BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The tail has its own bias, so the comparator is awake before REF comes up.
+* 2 um long bias and tail devices cut the tail's mismatch, and with it the
+* spread of the delay, to about half of that at 0.5 um.
+XPBIAS  BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRB1    BIAS RB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
 XRB2    RB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
 * tail, five copies of the bias current
-XPT1    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPT2    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPT3    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPT4    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPT5    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT1    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT2    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT3    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT4    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT5    TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Equal halves share the tail's gate coupling while it switches on. The 1:8
-* mirror sets the pair's weak-inversion offset of n*Vt*ln(8), the PTAT term
-* that flattens the diode's drift, and holds OUT1 low until the trip.
-* 1 um^2 pair units keep the threshold sigma near 20 mV
-XPDV1   OUT1 DIV TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPDV2   OUT1 DIV TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPDV3   OUT1 DIV TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPDV4   OUT1 DIV TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRF1   MIR REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRF2   MIR REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRF3   MIR REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRF4   MIR REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* One DIV unit against eight REF units on a 1:1 mirror gives the pair its
+* weak-inversion offset of n*Vt*ln(8), the PTAT term that flattens the
+* diode's drift. A 1:8 mirror did the same but its small diode set most of
+* the mismatch, and its nine gates made it slow.
+XPDV    OUT1 DIV TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRF1   MIR  REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRF2   MIR  REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRF3   MIR  REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRF4   MIR  REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRF5   MIR  REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRF6   MIR  REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRF7   MIR  REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRF8   MIR  REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Small mirror gates let MIR settle ahead of OUT1 on a fast rise. With 2 um
-* long units OUT1 ran ahead and PG pulsed high between 0.9 V and 1.2 V.
-XNM0    MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNM1    OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNM2    OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNM3    OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNM4    OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNM5    OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNM6    OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNM7    OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNM8    OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mirror
+XNM1    MIR  MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNM2    OUT1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ------------------------------------------------------------------------------
 * Inverters
 * ------------------------------------------------------------------------------
-* The pull-down is starved by a copy of the mirror current. While the mirror
-* is still settling on a fast rail rise it stays off, so OUT1 cannot pulse PG.
+* The pull-down is starved by a copy of the mirror current, taken through
+* about 0.25 us of filter. On a fast first rise OUT1 runs high while REF and
+* the mirror settle, so the pull-down must come on only after them. Once the
+* mirror has settled the filter holds SG steady.
 XNINV   PGB OUT1 STARVE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNST1   STARVE MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNST2   STARVE MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNST3   STARVE MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNST4   STARVE MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNST    STARVE SG VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRSG    MIR SG VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
+XCSG    SG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * 0.2 um keeps the leakage at the high OUT1 level, about VDD - 0.37 V at ff,
 * below the starved pull-down
 XPINV   PGB OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -86,6 +80,9 @@ XPINV   PGB OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.121
 * strong pull-down, so PG follows VSS while VDD is below every threshold voltage
 XNOUT   PG PGB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOUT   PG PGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Below about 0.5 V the next stage's gate couples PG toward VDD. 18 fF to VSS
+* holds PG under 0.1 of VDD until XNOUT takes over.
+XCPG    PG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -95,6 +92,7 @@ CW2     DIV  VSS 2f
 CW3     TAIL VSS 2f
 CW8     BIAS VSS 2f
 CW4     MIR  VSS 1f
+CW9     SG   VSS 1f
 CW5     OUT1 VSS 1f
 CW6     PGB  VSS 1f
 CW7     PG   VSS 1f

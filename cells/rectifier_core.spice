@@ -8,6 +8,9 @@
 * power and settles within a few microseconds. The bleeds set the low-power
 * levels (G1 at VDD, G2 at the opposite pin's mean, G5 at VSS), and the diodes
 * take over from about -18 dBm: D1 lowers G1, D7 lifts G2 and D5 keeps G5 low.
+*
+* The drawn core is layout/rectifier_core.tcl. Its wiring and plate loads come
+* from extraction, so this netlist carries none.
 
 .subckt rectifier_core RFP RFN VDD VSS
 
@@ -56,26 +59,5 @@ XC6  RFP  G6   sky130_fd_pr__cap_mim_m3_1 w=2 l=2                               
 XC8  VSS  G6   sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                      $ mirrors C7
 XD6  G6   G6   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.35 ad=0.725  as=0.725  pd=5.58  ps=5.58  $ mirrors D5
 XRG6 G6   VSS  VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=271                                            $ mirrors RG5
-
-* ------------------------------------------------------------------------------
-* Estimated parasitics
-* ------------------------------------------------------------------------------
-* MIM bottom plates to substrate, about 0.05 fF/um2 with fringe
-Cbp_g1  G1   VSS  1.8f  $ C1
-Cbp_g2  G2   VSS  1.8f  $ C2
-Cbp_g3  G3   VSS  1.8f  $ C3
-Cbp_g4  G4   VSS  1.8f  $ C4
-Cbp_g5  G5   VSS  2.0f  $ C5 and C7
-Cbp_g6  G6   VSS  2.0f  $ C6 and C8
-
-* Wiring
-Cw_g1   G1   VSS  3f    $ gate strap and bleed
-Cw_g2   G2   VSS  3f    $ gate strap and bleed
-Cw_g3   G3   VSS  3f    $ gate strap and bleed
-Cw_g4   G4   VSS  3f    $ gate strap and bleed
-Cw_g5   G5   VSS  1f    $ gate strap
-Cw_g6   G6   VSS  1f    $ gate strap
-Cw_rfp  RFP  VSS  8f    $ pin bus and pad route
-Cw_rfn  RFN  VSS  8f    $ pin bus and pad route
 
 .ends rectifier_core

@@ -4,8 +4,8 @@
 # ==============================================================================
 # Runs pce at -15 dBm, typical, from the nominal starts and with every start
 # 0.2 V above and below, and requires the three efficiencies to agree within
-# 1 % of PCE. A fourth run starts VDD at 0.3 V and settles for 200 cycles
-# only, and the bench must refuse its figure on the drift check.
+# 1 % of PCE. A fourth run starts VDD at 0 V with no settling and windows of
+# 200 cycles, and the bench must refuse its figure on the drift check.
 
 set -u
 cd "$(dirname "$0")/.."
@@ -64,13 +64,13 @@ EOF
 # ------------------------------------------------------------------------------
 # Far start, short settling
 # ------------------------------------------------------------------------------
-log=$(run_pce far "vdd_start=0.3" "settle_cycles=200")
+log=$(run_pce far "vdd_start=0" "settle_cycles=0" "window_cycles=200")
 if [ -n "$log" ] && grep -q '^Error: VDD drifts' "$log"; then
     drift_ok=yes
 else
     drift_ok=no
 fi
-printf '%-8s vdd_start 0.3 V, 200 cycles  %s\n' far \
+printf '%-8s vdd_start 0 V, no settling, 200-cycle windows  %s\n' far \
     "$( [ -n "$log" ] && grep -m 1 -E '^(Error|pce_pct)' "$log" )"
 
 # ------------------------------------------------------------------------------
