@@ -69,11 +69,15 @@ test-rtl:
 	vvp -n build/sequencer_tb.vvp
 
 # The core is drawn first: both configurations read its GDS. The core's own
-# run checks DRC and LVS, which the models configuration does not run.
+# run checks DRC and LVS, which the models configuration does not run. It runs
+# beside the macro's, whose wake runs are the longest, and its log follows.
 test: build/sequencer.spice
 	$(MAKE) --no-print-directory test-measure test-rtl layout
-	@status=0; signoff run signoff/rectifier_core.toml || status=1; \
+	@status=0; \
+	  signoff run signoff/rectifier_core.toml > build/rectifier_core.log 2>&1 & core=$$!; \
 	  signoff run $(CONFIG) || status=1; \
+	  wait $$core || status=1; \
+	  echo "signoff run signoff/rectifier_core.toml:"; cat build/rectifier_core.log; \
 	  echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------

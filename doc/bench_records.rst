@@ -37,23 +37,25 @@ switch    3       about 1
 3. Start offsets of the pce bench
 =================================
 
-``make offsets`` ran the pce bench at -15 dBm and tt on commit a9e0654 (the
-core, bench and network are unchanged since) from the nominal starts and with
-every start 0.2 V above and below, and once from a VDD start of 0.3 V with
-only 200 cycles of settling.
+``make offsets`` ran the pce bench at -15 dBm and tt from the nominal starts
+and with every start 0.2 V above and below, and once from VDD at 0 V with no
+settling and 200-cycle windows. On commit a9e0654 the three efficiencies were
+67.12, 69.65 and 67.31 %, 3.8 % of the PCE apart against the 1 % that the
+case asks, because G5 and G6 had no DC path. With every gate node bled (the
+design failures, section 1.7) the run on the tree of commit 24bbab6, with
+the extracted core, gave the figures below.
 
-=================  ============
-Starts             pce_pct (%)
-=================  ============
-nominal            67.12
-0.2 V above        69.65
-0.2 V below        67.31
-VDD at 0.3 V       refused, VDD drifts 1.43 %
-=================  ============
+=====================================  ==========================================
+Starts                                 pce_pct (%)
+=====================================  ==========================================
+nominal                                69.1588
+0.2 V above                            69.1588
+0.2 V below                            69.1588
+VDD at 0 V, no settling                refused, VDD drifts 45.15 %
+=====================================  ==========================================
 
-The three efficiencies differ by up to 2.54 points, 3.8 % of the PCE, against
-the 1 % that the case asks, so it is open. The far start trips the drift
-check as it must.
+The three efficiencies agree to the printed digits, and the far start trips
+the drift check as it must.
 
 4. Load switch closing onto VMCU capacitance
 ============================================
@@ -146,3 +148,44 @@ within 2 ns.
   supplied.
 - VDD fell from 1.65 V to 1.48 V when the switch closed at about 3.7 us, and
   recovered to 1.60 V by 6 us.
+
+9. PCE of the extracted core against input power
+================================================
+
+``signoff sim signoff/galux.toml pce --corner tt,ss,ff --at pin_dbm=P`` ran
+on the tree of commit 24bbab6, on the extraction of the drawn core behind the
+network that ``make match`` tuned on it. Every run settled: no drift reached
+the bench's 0.5 % bound. The plain FX bridge beside it is the same four
+bridge devices with each gate tied to the opposite pin and all else removed,
+behind its own network tuned at -13.5 dBm (L 208.45 nH, C 285.7 fF), in hand
+runs on the schematic.
+
+=======  ======  ========  =======  ===========  ===========  ======  =============
+P (dBm)  Corner  VDD (V)   PCE (%)  Drift (%)    Oxide (V)    G2 (V)  Plain FX (%)
+=======  ======  ========  =======  ===========  ===========  ======  =============
+-25      tt      0.215     43.6     -0.011       0.51         0.10    23.3
+-25      ss      0.061     11.4     0.471        0.49         0.01
+-25      ff      0.220     33.7     -0.003       0.46         0.09    28.7
+-22      tt      0.433     67.0     -0.002       0.60         0.24    70.7
+-22      ss      0.290     44.5     -0.079       0.60         0.22    51.5
+-22      ff      0.375     44.0     0.007        0.52         0.20    61.7
+-20      tt      0.575     69.6     -0.002       0.74         0.32    74.6
+-20      ss      0.513     66.1     0.002        0.76         0.32    78.1
+-20      ff      0.480     43.8     0.073        0.64         0.27    55.9
+-15      tt      1.054     69.2     -0.002       1.34         0.73    38.3
+-15      ss      1.077     78.2     0.019        1.36         0.71
+-15      ff      0.940     53.0     0.007        1.22         0.69
+-12      tt      1.558     76.2     0.013        2.15         1.33    25.5
+-12      ss      1.563     81.3     -0.001       2.16         1.29
+-12      ff      1.460     67.4     0.000        2.03         1.29
+-10      tt      1.953     74.4     0.000        2.71         1.81    19.9
+-10      ss      1.943     79.0     0.000        2.71         1.77
+-10      ff      1.859     68.8     0.000        2.59         1.78
+=======  ======  ========  =======  ===========  ===========  ======  =============
+
+The differential input capacitance reads 65 to 75 fF at every point, inside
+the 0.4 pF budget. From -15 dBm up the dual-mode core is far ahead of the
+plain bridge. At -20 and -22 dBm it is 2 to 5 points behind at tt and 7 to 18
+points behind at ss and ff, so the aim of a core nowhere behind the plain
+bridge is missed there and listed. The oxide exceeds 2.0 V from -12 dBm up
+(the design failures, section 1.10).

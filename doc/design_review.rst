@@ -159,3 +159,106 @@ The second reading of the plan added the cases below.
      - The clock is also gated while PD is held and the switch is open.
      - The idle bench measures released and powered-down states and
        prints the larger.
+
+4. Findings of the review of commit d901c5b
+===========================================
+
+A review of commit d901c5b ran each case below on the schematics. DR-19,
+DR-22 and DR-23 come from the same review of the plan for the drawn core.
+"The design runs" below are ``signoff sim`` runs of the tree of commit
+24bbab6, on the extracted core where the core is in the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - The core's bias depended on its history: pce at -20 dBm was refused
+       on drift at ss and ff, -22 dBm at tt and the -25 dBm stretch row,
+       and ``make offsets`` spread 67.1, 69.7 and 67.3 % at -15 dBm. G5 and
+       G6 had no DC path, and the bench's starts were fitted at tt. The
+       low-power mode was behind a plain FX bridge at -20 dBm.
+     - false result
+     - Every gate node has a res_xhigh_po bleed: G1 and G3 to VDD (8 MOhm),
+       G2 and G4 to the opposite pin (3 MOhm), G5 and G6 to VSS (2 MOhm). The
+       bench starts every corner from the rail that 30 % of the available
+       power would give and settles 6000 cycles.
+     - ``make offsets``, the pce_m25 row in CI and the pce runs at -20 and
+       -22 dBm, all in the bench records beside the plain bridge. The
+       low-power aim is missed at ff and listed.
+   * - DR-13
+     - pg_rise 1.440 V (ss) and pg_fall 1.013 V (ff) at 3 sigma left 10 and
+       13 mV of margin.
+     - margin
+     - One DIV unit against eight REF units on a 1:1 mirror, 2 um bias and
+       tail devices, a 12 um diode. 3 sigma of 30 samples: 1.371 V (ss)
+       and 1.102 V (ff), 79 and 102 mV of margin.
+     - pg_rise, pg_fall and pg_hyst rows in CI; pgood at the crossings with
+       10 samples.
+   * - DR-14
+     - RST_N reached 0.41 V with VDD near 0.7 V, and PGOOD pulsed to
+       0.43 V with VDD at 1.06 V, in the wake run at tt.
+     - defined reset
+     - reset_hold clamps RST_N while PG is low. PG has 18 fF to VSS against
+       the next gate's coupling, and the starved pull-down waits for the
+       mirror through a filter.
+     - Project rows wake_pg_early and wake_rst_early (at most 0.3 of VDD
+       once VDD exceeds 0.5 V) at every corner; pg_early_frac in the pgood
+       bench.
+   * - DR-15
+     - The idle bench at ff never released reset: its 0.5 ns step let the
+       synchroniser's first stage set and clear on every clock edge.
+     - false result
+     - trtol=1 with gear at 0.5 ns; halving the step moved no figure by
+       more than 0.1 %. The wake and clamp benches run at 40 ps, and a
+       20 ps run of each at ff is recorded.
+     - idle row at tt and idle_release at ss and ff in CI; the halved-step
+       runs in the bench records.
+   * - DR-16
+     - The clamp drew 14.1 uA at ff, 1.5 V and 70 C.
+     - margin
+     - Six long sense diodes and a longer shunt: 4.51 uA at ff and 70 C,
+       0.65 uA at tt. The 2 uA aim costs the knee at ss and 0 C (the trade
+       in the design failures, section 2.5).
+     - idle bench prints clamp_ua at every corner; the aim stays listed.
+   * - DR-17
+     - oxide_max_v 2.69 V at -10 dBm and tt.
+     - reliability
+     - Three recorded attempts; the rail itself reaches 1.92 to 1.97 V at
+       -10 dBm, so RFP peaks near 2.2 V. Best 2.38 V.
+     - Project row oxide_m10 on the pce bench at every corner, listed out
+       of reach with its attempts.
+   * - DR-18
+     - The switch bench's leakage in uA (1.55e-05) was refused as a unit
+       slip.
+     - false result
+     - The bench prints leak_na.
+     - switch_leak row in CI.
+   * - DR-19
+     - Faults planted in the core's schematic miss the extracted netlist
+       that is simulated.
+     - false result
+     - The capacitor fault patches layout/rectifier_core.tcl, rebuilds with
+       ``make layout`` and sits in signoff/rectifier_core.toml with
+       ``fails = "lvs"``.
+     - The faults check of signoff/rectifier_core.toml in CI.
+   * - DR-22
+     - An oxide fix after drawing invalidates the layout, match, model and
+       datasheet.
+     - order
+     - The three oxide attempts were made on the schematic before the core
+       was drawn.
+     - oxide_m10 row; the design failures, section 1.10.
+   * - DR-23
+     - Supply crossings repeat the corners for the benches that make their
+       own rail, and ss at 70 C and ff at 0 C were never run.
+     - test gap
+     - ``make crossings`` runs the temperature crossings with the other
+       passive corner for every bench and the supply crossings for idle
+       and switch.
+     - The crossing records linked from the bench records.

@@ -217,8 +217,19 @@ more than the starved pull-down could sink. Its length is now 0.2 um.
 
 The fast-ramp delay and about 100 mV of hysteresis put the ss rising
 threshold at 1.4546 V and the ff falling threshold at 0.994 V at 3 sigma. The
-divider was recentred and the hysteresis cut to about 75 mV, which leaves
+divider was recentred and the hysteresis cut to about 75 mV, which left
 10 mV and 13 mV of margin.
+
+Most of the spread came from the 1:8 mirror, whose single small diode set the
+current ratio, and from the 0.5 um tail. The pair is now one DIV unit against
+eight REF units on a 1:1 mirror of 1.68/2 um devices, which keeps the
+weak-inversion offset of n*Vt*ln(8), and the bias and tail devices are 2 um
+long. The diode is 12 um long, where its drop drifts about 1.05 mV/K instead
+of 1.35 mV/K. The threshold sigma, about 20 mV by the old cell's sizing, is
+now 13 to 14 mV, and 3 sigma of
+30 samples gives a rising threshold of at most 1.371 V (ss) and a falling one
+of at least 1.102 V (ff), 79 and 102 mV inside the window (signoff sim of the
+pgood bench at tt, ss and ff on the tree of commit 24bbab6).
 
 3.5 Glitch on the whole macro's rising rail
 -------------------------------------------
@@ -226,7 +237,17 @@ divider was recentred and the hysteresis cut to about 75 mV, which leaves
 In the whole macro at -10 dBm and tt the rail rises at about 1 V/us, faster
 than the pgood bench's ramp, and PGOOD pulsed to 0.43 V for about 30 ns with
 VDD at 1.06 V. It stayed below half the rail and the sequencer was not
-released, but it is a glitch on an asynchronous reset. This is open.
+released, but it is a glitch on an asynchronous reset.
+
+Two causes were found on 1 and 4 V/us rises from 0 V. Below about 0.5 V of
+VDD the next stage's gate coupled PG toward VDD before the output nfet could
+hold it, so PG has 18 fF of MIM to VSS. Above it, OUT1 ran high while REF and
+the mirror settled, and the starved pull-down came on with them. The starving
+device's gate now follows the mirror through about 0.25 us of filter, so the
+pull-down comes on only after the mirror has settled. The pgood bench prints
+the highest PG before each copy's threshold on both rises as pg_early_frac,
+0.044 to 0.062 of VDD over 30 samples at tt, ss and ff (same runs), and the
+wake rows wake_pg_early and wake_rst_early hold the whole macro.
 
 4. Load switch
 ==============

@@ -18,7 +18,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)(?:\s|$)")
 
 # ------------------------------------------------------------------------------
 # Plans
@@ -27,6 +27,7 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
 # and the figures to tabulate.
 CROSSING_RAIL = "ss_hot,ff_cold"
 CROSSING_SUPPLY = "ss_hot,ff_cold,ff_hot_low,ss_cold_high"
+IDLE_FIGURES = ["current_ua", "pgood_ua", "clamp_ua", "seq_ua", "released_frac"]
 PLANS = {
     "crossings": {
         "config": "benches/crossings.toml",
@@ -37,15 +38,18 @@ PLANS = {
             "(ff_cold) for every bench, and ff at 70 C and 1.0 V (ff_hot_low) and ss at 0 C and "
             "1.8 V (ss_cold_high) for the benches that hold the rail from a source. The pce, "
             "clamp, clampac and pgood benches make or ramp their own rail, so a supply crossing "
-            "only repeats a corner for them."),
+            "only repeats a corner for them. The idle bench measures the released sequencer, "
+            "so it runs at 1.5 V at ss_hot and ff_cold and at ss_cold_high's 1.8 V; at "
+            "ff_hot_low's 1.0 V the rail is below power-good's falling threshold, reset is "
+            "held and there is no released state to measure, so it is not run there."),
         "steps": [
             ("pce", CROSSING_RAIL, ["pin_dbm=-15,-12"], None,
              ["vout_v", "pce_pct", "pin_uw", "cin_ff", "g2_v", "oxide_max_v", "drift_pct"]),
             ("clamp", CROSSING_RAIL, [], None, ["rail_max_v", "oxide_max_v", "settle_mv"]),
             ("clampac", CROSSING_RAIL, [], None, ["pm_deg", "knee_v", "idle_ua"]),
             ("pgood", CROSSING_RAIL, [], 10, ["rise_v", "fall_v", "hyst_mv", "vref_v", "fall_delay_us"]),
-            ("idle", CROSSING_SUPPLY, ["vdd=1.5"], None,
-             ["current_ua", "pgood_ua", "clamp_ua", "seq_ua", "released_frac"]),
+            ("idle", CROSSING_RAIL, ["vdd=1.5"], None, IDLE_FIGURES),
+            ("idle", "ss_cold_high", [], None, IDLE_FIGURES),
             ("switch", CROSSING_SUPPLY, [], None, ["drop_mv", "leak_na", "dip_mv"]),
         ],
     },
@@ -120,9 +124,15 @@ def step_rst(command, result, runs, names, folder):
             status = "ran"
         lines.append(f"     - {status}")
     lines.append("")
+    if any(error or not figures for figures, error in runs.values()):
+        lines += ["A run failed. The last lines that signoff printed:", "", "::", ""]
+        lines += ["   " + line for line in (result.stdout + result.stderr).splitlines()[-12:]] + [""]
     table = folder / "spec" / "table.md"
     if table.exists():
-        lines += ["signoff judged the configuration's rows on these runs as follows.", "", "::", ""]
+        lines += ["signoff judged the configuration's rows on these runs as follows. It judges every "
+                  "row that reads the bench at the settings of this run, so a row set at another "
+                  "input power or supply (the sensitivity row at -15 dBm, say) is not a finding.",
+                  "", "::", ""]
         lines += ["   " + line for line in table.read_text().splitlines()] + [""]
     return lines
 

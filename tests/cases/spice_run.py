@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)(?:\s|$)")
@@ -78,3 +79,19 @@ def judge(answer, figures, errors, tolerance=0.01):
         elif errors:
             problems.append(f"error printed: {errors[0].strip()[:80]}")
     return problems
+
+
+def run_cases(suite, runs, check=judge):
+    """Run each (name, deck text, answer, *more) and judge it by check(answer,
+    figures, errors, *more). Prints a line a case and the tally, and returns
+    the exit status: 1 if any case failed."""
+    passed = failed = 0
+    with tempfile.TemporaryDirectory(prefix=f"{suite}_") as folder:
+        for name, text, answer, *more in runs:
+            _, figures, errors = run_deck(text, folder, name)
+            problems = check(answer, figures, errors, *more)
+            print(f"  {name}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
+            passed += not problems
+            failed += bool(problems)
+    print(f"{suite}: {passed} passed, {failed} failed")
+    return 1 if failed else 0

@@ -13,11 +13,10 @@ that each point of the bias sweep has a margin that is known in closed form.
 import math
 import pathlib
 import sys
-import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from spice_run import deck, judge, run_deck  # noqa: E402
+from spice_run import deck, judge, run_cases  # noqa: E402
 
 ROOT = HERE.parents[2]
 CLAMP_LINES = ROOT / "benches" / "clamp_measure.spice"
@@ -169,25 +168,16 @@ def check(answer, figures, errors, error_expected):
 
 
 def main():
-    passed = failed = 0
-    with tempfile.TemporaryDirectory(prefix="clamp_measure_") as folder:
-        runs = [(name, clamp_deck(name, sources, stop), answer, error_expected)
-                for name, sources, stop, answer, error_expected in CLAMP_CASES]
-        for name, circuit, answer, worst, error_expected in CLAMPAC_CASES:
-            known, margins = expected(circuit)
-            # A worst-point case must have every margin apart, its worst at the named end.
-            if worst is not None and (len({round(value, 1) for value in margins}) < len(margins)
-                                      or margins[worst] != min(margins)):
-                raise SystemExit(f"clamp_measure: {name} does not put its worst margin where it says")
-            runs.append((name, clampac_deck(name, circuit), answer or known, error_expected))
-        for name, text, answer, error_expected in runs:
-            _, figures, errors = run_deck(text, folder, name)
-            problems = check(answer, figures, errors, error_expected)
-            print(f"  {name}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
-            passed += not problems
-            failed += bool(problems)
-    print(f"clamp_measure: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    runs = [(name, clamp_deck(name, sources, stop), answer, error_expected)
+            for name, sources, stop, answer, error_expected in CLAMP_CASES]
+    for name, circuit, answer, worst, error_expected in CLAMPAC_CASES:
+        known, margins = expected(circuit)
+        # A worst-point case must have every margin apart, its worst at the named end.
+        if worst is not None and (len({round(value, 1) for value in margins}) < len(margins)
+                                  or margins[worst] != min(margins)):
+            raise SystemExit(f"clamp_measure: {name} does not put its worst margin where it says")
+        runs.append((name, clampac_deck(name, circuit), answer or known, error_expected))
+    return run_cases("clamp_measure", runs, check)
 
 
 if __name__ == "__main__":

@@ -11,11 +11,10 @@ ngspice and compares the printed figures with the answer.
 
 import pathlib
 import sys
-import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from spice_run import deck, judge, pulses, run_deck, step  # noqa: E402
+from spice_run import deck, pulses, run_cases, step  # noqa: E402
 
 ROOT = HERE.parents[2]
 
@@ -83,16 +82,8 @@ CASES = [
 
 
 def main():
-    passed = failed = 0
-    with tempfile.TemporaryDirectory(prefix="measure_") as folder:
-        for name, lines, sources, stop, answer in CASES:
-            _, figures, errors = run_deck(deck(f"{name} known-answer case", sources, stop, ROOT / "benches" / lines), folder, name)
-            problems = judge(answer, figures, errors)
-            print(f"  {name}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
-            passed += not problems
-            failed += bool(problems)
-    print(f"measure: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_cases("measure", [(name, deck(f"{name} known-answer case", sources, stop, ROOT / "benches" / lines), answer)
+                                 for name, lines, sources, stop, answer in CASES])
 
 
 if __name__ == "__main__":

@@ -12,11 +12,10 @@ answer worked out here from the same waveforms.
 
 import pathlib
 import sys
-import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from spice_run import deck, judge, run_deck  # noqa: E402
+from spice_run import deck, run_cases  # noqa: E402
 
 ROOT = HERE.parents[2]
 LINES = ROOT / "benches" / "pgood_measure.spice"
@@ -127,18 +126,12 @@ CASES = [
 
 
 def main():
-    passed = failed = 0
-    with tempfile.TemporaryDirectory(prefix="pgood_measure_") as folder:
-        for name, (sources, answer) in CASES:
-            if name == "thresholds":
-                answer = {**main_case()[1], **answer}
-            _, figures, errors = run_deck(deck(f"{name} known-answer case", sources, STOP, LINES), folder, name)
-            problems = judge(answer, figures, errors)
-            print(f"  {name}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
-            passed += not problems
-            failed += bool(problems)
-    print(f"pgood_measure: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    runs = []
+    for name, (sources, answer) in CASES:
+        if name == "thresholds":
+            answer = {**main_case()[1], **answer}
+        runs.append((name, deck(f"{name} known-answer case", sources, STOP, LINES), answer))
+    return run_cases("pgood_measure", runs)
 
 
 if __name__ == "__main__":

@@ -88,21 +88,27 @@ A fresh machine needs two commands:
 
 ```
 make typ     # whole macro at typical and 27 C, -10 dBm onset
-make test    # the project's own tests, then signoff run on signoff/galux.toml
+make test    # the project's own tests, make layout, then signoff run on
+             # signoff/rectifier_core.toml and signoff/galux.toml
 ```
 
 Other targets are `make pce PIN=-15 CORNER=ss` (steady-state PCE at one input
 power and corner), `make wake CORNER=ss`, `make match` (tunes the matching
 network and writes `benches/match.spice`), `make offsets` (the start-offset
-case of the pce bench) and `make sequencer` (builds `build/sequencer.spice`
-from `rtl/sequencer.sv`). The targets `layout`, `pex`, `model` and `sweep`
-are not built yet and stop with an error.
+case of the pce bench), `make sequencer` (builds `build/sequencer.spice`
+from `rtl/sequencer.sv`), `make layout` (draws the rectifier core into
+`build/layout/rectifier_core.gds` from `layout/rectifier_core.tcl`), `make pex`
+(extracts the drawn core and runs pce on it at -15 dBm and tt), `make
+crossings` and `make mismatch` (the recorded runs of `doc/records/`). The
+targets `model` and `sweep` are not built yet and stop with an error.
 
 ## 4. Tools
 
-The project needs ngspice, Yosys with `read_slang`, Icarus Verilog, Python 3
-with NumPy (for `make match`) and matplotlib (for `scripts/plot_wake.py`),
-the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which
+The project needs ngspice, Yosys with `read_slang`, Icarus Verilog, Magic
+(for `make layout`), Python 3 with NumPy (for `make match`) and matplotlib
+(for `scripts/plot_wake.py`), KLayout's Python module in `$PYTHON_EXE` (for
+`scripts/plot_layout.py`), the SKY130 PDK under `$PDK_ROOT` and the sign-off
+command `signoff`, which
 judges every row of the specification. `signoff run` ends in one verdict line,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
 stands in `signoff/pending`, which CI prints. `.ci/run` installs the Debian
@@ -115,9 +121,11 @@ The source tree is laid out as below.
 | Path | Content |
 |------|---------|
 | `cells/` | One hand-written SPICE subcircuit a block, and the top `galux.spice` |
+| `layout/rectifier_core.tcl` | Magic script that draws the rectifier core |
 | `rtl/sequencer.sv` | Wake-up sequencer |
-| `scripts/` | Sequencer synthesis and cell netlist writer, matching-network tuner |
+| `scripts/` | Sequencer synthesis and cell netlist writer, matching-network tuner, recorded-run writer, plots |
 | `benches/` | ngspice testbenches, one a bench of `signoff/galux.toml` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/cases/` | The project's own test inputs |
+| `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
 | `doc/` | Datasheet, design review table, design failures and bench records |
