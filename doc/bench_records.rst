@@ -135,19 +135,18 @@ The sequencer drew 0.086 uA after release and 0.086 uA with PD held, against
 8. Wake waveform at tt
 ======================
 
-A hand run of the wake deck at tt on commit a9e0654, with ngspice's output
-interpolated to 5 ns and written by wrdata, gave the plot of the datasheet
-and the figures below. It printed the same release time as the CI run to
-within 2 ns.
+A copy of the wake deck that also writes VDD, VMCU, PGOOD and RST_N by
+wrdata ran through ``signoff sim`` at tt on the tree of commit 24bbab6 (the
+extracted core behind the retuned network), and ``scripts/plot_wake.py``
+drew the datasheet's plot from it. It printed power-good at 1.964 us, reset
+release at 4.752 us and VMCU at 1.649 V at 10 us.
 
-- PGOOD rose to 0.43 V for about 30 ns at 1.145 us, while VDD was 1.06 V.
-  That is below half the rail, but it is a glitch on the sequencer's
-  asynchronous reset, and a 5 ns grid may not show its peak.
-- Before the flip-flops' reset took hold, RST_N followed VDD up to 0.41 V at
-  0.68 us, with VDD at 0.70 V. The switch is open then, so the MCU is not
-  supplied.
-- VDD fell from 1.65 V to 1.48 V when the switch closed at about 3.7 us, and
-  recovered to 1.60 V by 6 us.
+- PGOOD stays below 0.12 of VDD until power-good, and RST_N below 0.001 of
+  VDD once VDD exceeds 0.5 V. Below 0.5 V of VDD, RST_N rises to about
+  0.14 V at 0.35 us, while the kit cells are not yet defined; the switch is
+  open then, so the MCU is not supplied.
+- VDD falls from 1.71 V to about 1.51 V when the switch closes near 4 us, and
+  recovers to 1.65 V by 6 us.
 
 9. PCE of the extracted core against input power
 ================================================
@@ -189,3 +188,56 @@ plain bridge. At -20 and -22 dBm it is 2 to 5 points behind at tt and 7 to 18
 points behind at ss and ff, so the aim of a core nowhere behind the plain
 bridge is missed there and listed. The oxide exceeds 2.0 V from -12 dBm up
 (the design failures, section 1.10).
+
+10. Mismatch of the core at -15 dBm
+===================================
+
+``make mismatch`` ran ten fixed-seed mismatch samples of the pce bench at
+-15 dBm at tt and at ss, on the extraction of the drawn core, on the tree of
+commit 24bbab6. The generated record, with every sample, is below; the
+spread is summarised here.
+
+======  ========================  ========  ==========================  =========
+Corner  PCE (%), least to most    sigma     VDD (V), least to most      sigma (V)
+======  ========================  ========  ==========================  =========
+tt      68.17 to 69.76            0.54      1.0478 to 1.0571            0.0032
+ss      77.65 to 78.44            0.27      1.0731 to 1.0776            0.0016
+======  ========================  ========  ==========================  =========
+
+The PCE at 3 sigma below the mean is 67.4 % at tt, far above the 30 % of
+the pce_m15 row.
+
+.. include:: records/mismatch.rst
+
+11. Crossings
+=============
+
+``make crossings`` ran each block's shortest bench at the crossings of the
+specification's ranges. The generated record, failures included, is below.
+
+.. include:: records/crossings.rst
+
+12. Halved time steps
+=====================
+
+The wake and clamp benches hold the sequencer's cells and run gear with a
+40 ps maximum step. Copies of both decks with the step halved to 20 ps ran
+through ``signoff sim`` at ff, the corner where the idle bench's 0.5 ns step
+had corrupted the flip-flops, on the tree of commit 24bbab6.
+
+=====================  ==========  ==========
+Figure                 40 ps       20 ps
+=====================  ==========  ==========
+wake: power-good (us)  1.599       1.591
+wake: release (us)     4.5015      4.5015
+wake: VMCU (V)         1.5450      1.5447
+wake: pg_early_frac    0.1116      0.1120
+wake: rst_early_frac   0.00067     0.00067
+clamp: rail_max_v      CLAMP40     1.7364
+clamp: oxide_max_v     OXIDE40     3.1091
+=====================  ==========  ==========
+
+The 40 ps figures of the wake bench are from ``signoff sim`` on the same
+tree; those of the clamp bench are from the CI run named in the README's
+results table. The idle bench's halved step is in the design failures,
+section 5.2.

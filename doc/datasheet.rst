@@ -12,9 +12,12 @@ VDD from differential RF. A shunt clamp limits the rail, a power-good detector
 with hysteresis watches it, and a sequencer in sky130_fd_sc_hd cells closes a
 PMOS load switch onto the MCU supply VMCU and then releases the MCU's reset.
 
-Every figure in this datasheet comes from the schematic netlists (no layout is
-drawn yet) and from the CI run of ``signoff run signoff/galux.toml`` on commit
-b76a64f, unless a section names another run.
+The rectifier core is drawn (``layout/rectifier_core.tcl``), and every figure
+of the core below comes from its extracted netlist; the other blocks are
+simulated as their schematics, the sequencer as its kit cells. Unless a
+section names another run, the figures come from the CI run of ``make test``
+on commit CIHASH, which ran ``signoff run`` on ``signoff/galux.toml`` and on
+``signoff/rectifier_core.toml``.
 
 2. Pins
 =======
@@ -54,51 +57,69 @@ The capacitance on VMCU shares the storage charge when the switch closes. In a
 hand run of the switch bench at tt with 47 pF of storage at 1.5 V fed by
 15 uA, the rail fell to 1.398 V with 10 pF on VMCU, 1.299 V with 15 pF and
 1.217 V with 20 pF and 1.088 V with 30 pF. With 30 pF the rail falls through
-the static falling threshold of power-good (1.175 V at tt), power-good drops
-and the wake-up sequence repeats. The limit of 0.2 keeps the lowest rail near
-1.4 V at tt. The wake and clamp benches load VMCU with 9.4 pF.
+the static falling threshold of power-good (about 1.19 V at tt), power-good
+drops and the wake-up sequence repeats. The limit of 0.2 keeps the lowest
+rail near 1.4 V at tt. The wake and clamp benches load VMCU with 9.4 pF.
 
-The matching network of the benches is a series inductor of 291.5 nH in each
-leg, with a Q of 40 at 433 MHz, and a shunt capacitor of 200.2 fF across the
+The matching network of the benches is a series inductor of 297.6 nH in each
+leg, with a Q of 40 at 433 MHz, and a shunt capacitor of 156.8 fF across the
 pins. It was tuned once by ``make match`` at tt and -13.5 dBm on the
-schematic core.
+extracted core and is held fixed.
 
 4. Characteristics
 ==================
 
 The rectifier's figures from the pce bench are listed below, with 10 pF and
 100 kOhm on VDD. Input power is the available power of the 50 Ohm source, and
-PCE is the load power over the power delivered to the RF pins.
+PCE is the load power over the power delivered to the RF pins. They are from
+``signoff sim`` runs at each input power on the tree of commit 24bbab6
+(the bench records, section 9); the -15 and -12 dBm rows are the points that
+CI judges, with the same figures.
 
 ======  =========  ========  ========  ===========  ============  ========
 Corner  Pin (dBm)  VDD (V)   PCE (%)   Pins (uW)    Coils (uW)    Cin (fF)
 ======  =========  ========  ========  ===========  ============  ========
-tt      -15        1.046     67.1      16.30        12.59         31.7
-tt      -12        1.515     71.0      32.34        25.47         31.8
-ss      -15        1.096     78.1      15.38        14.04         32.7
-ss      -12        1.556     77.9      31.09        26.84         33.2
-ff      -15        1.010     61.4      16.63        11.95         30.4
-ff      -12        1.421     60.2      33.53        23.03         30.8
-tt      -25        0.287     refused   1.52         1.45          32.3
+tt      -25        0.215     43.6      1.06                       70.6
+tt      -20        0.575     69.6      4.75                       70.3
+tt      -15        1.054     69.2      16.06        12.89         70.0
+tt      -12        1.558     76.2      31.87                      69.1
+tt      -10        1.953     74.4      51.26                      69.4
+ss      -20        0.513     66.1      3.98                       74.3
+ss      -15        1.077     78.2      14.82        13.58         73.4
+ss      -12        1.563     81.3      30.03                      73.1
+ff      -20        0.480     43.8      5.25                       67.9
+ff      -15        0.940     53.0      16.68        10.77         67.1
+ff      -12        1.460     67.4      31.62                      65.6
 ======  =========  ========  ========  ===========  ============  ========
 
-At -25 dBm the bench refuses its PCE because VDD still drifts 0.81 % over the
-measuring window. The level of G2, the PMOS gate of the dual-mode feedback,
-is -0.06 V at -25 dBm, 0.80 V at -15 dBm and 1.41 V at -12 dBm at tt, so it
-moves from below VSS toward VDD as the input rises.
+Over ten mismatch samples at -15 dBm the PCE spreads 68.2 to 69.8 % at tt
+and 77.7 to 78.4 % at ss (the bench records, section 10). The level of G2,
+the PMOS gate of the dual-mode feedback, is 0.10 V at -25 dBm, 0.73 V at
+-15 dBm and 1.33 V at -12 dBm at tt, so it moves toward VDD as the input
+rises. At -20 and -22 dBm at ss and ff a plain FX bridge of the same bridge
+devices does better, by 7 to 18 points; from -15 dBm up the dual-mode core
+is far ahead.
+
+The drawn core, below, covers 73.85 um by 78.55 um, 5800.5 um2, against the
+6.48e3 um2 of the reference paper's core. Its extraction adds 169.9 fF of
+wiring capacitance in all; the differential input capacitance stays near
+70 fF against the 0.4 pF budget.
+
+.. image:: plots/rectifier_core.png
 
 The rail and housekeeping figures are listed below.
 
 ====================================================  =======  =======  =======
 Figure                                                tt       ss       ff
 ====================================================  =======  =======  =======
-Highest rail from a 0 V start at 0 dBm, PD high (V)   1.789    1.881    1.656
-Settled rail at 0 dBm (V)                             1.766    1.851    1.640
-Clamp knee at 0.25 mA, clamp alone (V)                1.798    1.882    1.675
-Clamp loop phase margin, worst of the sweep (deg)     79.9     79.3     81.8
-Power-good rising threshold, 3 sigma high (V)         1.382    1.440    1.304
-Power-good falling threshold, 3 sigma low (V)         1.055    1.076    1.013
-Power-good hysteresis, 3 sigma low (mV)               70.3     72.8     67.1
+Highest rail from a 0 V start at 0 dBm, PD high (V)   RMTT     RMSS     RMFF
+Settled rail at 0 dBm (V)                             RSTT     RSSS     RSFF
+Clamp knee at 0.25 mA, clamp alone (V)                1.843    1.895    1.758
+Clamp loop phase margin, worst of the sweep (deg)     78.5     78.9     79.0
+Power-good rising threshold, 3 sigma high (V)         1.357    1.371    1.321
+Power-good falling threshold, 3 sigma low (V)         1.119    1.106    1.102
+Power-good hysteresis, 3 sigma low (mV)               78.4     80.0     76.4
+Power-good falling delay, highest sample (us)         0.133    0.199    0.072
 Load switch drop at 18 uA (mV)                        2.3      20.1     1.6
 Load switch off leakage (nA)                          0.006    0.002    1.6
 ====================================================  =======  =======  =======
@@ -107,11 +128,26 @@ The rail and clamp figures come from the clamp and clampac benches, the
 thresholds from the pgood bench with 30 mismatch samples, and the switch
 figures from the switch bench at each corner's rail (1.5 V, 1.0 V and 1.8 V).
 The power-good thresholds are read on 0.3 V/us ramps, so they include the
-comparator's delay.
+comparator's delay. Each corner's temperature holds: 27 C at tt, 0 C at ss
+and 70 C at ff.
 
-At 1.5 V and tt with a 4 MHz clock the detector draws 0.496 uA, the clamp
-0.822 uA and the sequencer 0.097 uA, 1.415 uA in all with PD held and the
-switch open, and 1.413 uA once reset is released (idle bench).
+At 1.5 V and a 4 MHz clock the detector, the clamp and the sequencer draw
+the currents below with PD held and the switch open (idle bench), which is
+more than once reset is released.
+
+==================  =======  =======  =======
+Current (uA)        tt       ss       ff
+==================  =======  =======  =======
+Power-good          0.473    0.387    0.674
+Clamp               0.649    0.281    4.513
+Sequencer           0.083    0.078    0.296
+Total               1.205    0.746    5.483
+==================  =======  =======  =======
+
+The specification's idle limit of 1.8 uA holds at tt. At ff and 70 C the
+clamp's shunt leaks 4.5 uA, which a design that holds the clamp row at ss
+and 0 C could not cut to the 2 uA aimed at (the design failures, section
+2.5).
 
 5. Wake-up
 ==========
@@ -123,11 +159,17 @@ times below are from RF onset.
 ==========================  =======  =======  =======
 Figure                      tt       ss       ff
 ==========================  =======  =======  =======
-Power-good (us)             1.685    1.309    1.802
-Reset release (us)          4.502    4.502    4.752
+Power-good (us)             WPTT     2.600    1.599
+Reset release (us)          WRTT     5.502    4.502
 Reset assertions to 10 us   0        0        0
-VMCU at 10 us (V)           1.604    1.686    1.474
+VMCU at 10 us (V)           WVTT     1.695    1.545
+Highest PGOOD before PG     WGTT     0.134    0.112
+Highest RST_N before PG     WSTT     0.0015   0.0007
 ==========================  =======  =======  =======
+
+The last two rows are fractions of VDD, taken once VDD exceeds 0.5 V and up
+to power-good. Below 0.5 V of VDD the kit cells are not defined and RST_N may
+follow the rail to about 0.14 V; the switch is open then.
 
 The sequencer closes the switch on the eighth clock edge after power-good,
 counting its two synchroniser stages, and releases RST_N four edges later
@@ -137,21 +179,25 @@ Loss of power-good drops both at once.
 
 .. image:: plots/wake_tt.png
 
-The plot is from a hand run of the wake deck at tt on commit a9e0654, with
-ngspice's output interpolated to 5 ns and written by wrdata, drawn by
-``scripts/plot_wake.py``. It was not run by CI.
+The plot is from a copy of the wake deck at tt that also writes the four
+nodes by wrdata, run through ``signoff sim`` on the tree of commit 24bbab6
+and drawn by ``scripts/plot_wake.py`` (the bench records, section 8). It was
+not run by CI.
 
 6. Limits of use
 ================
 
-At 0 dBm the rectifier's devices see up to 2.89 V across their gate oxide
-(ss, clamp bench), against a design budget of 2.0 V. At tt the pce bench
-reads 1.61 V at -15 dBm and 2.36 V at -12 dBm with the rail unclamped, and
-2.37 V at ss and 2.09 V at ff at -12 dBm, so the budget is already exceeded
-at the -10 dBm wake level. The highest input power
-that keeps every oxide within 2.0 V lies between -15 dBm and -12 dBm at tt and
-has not been measured at the other corners. This is an open item of the
-design.
+The rectifier's gate oxides see more than the design budget of 2.0 V from
+-12 dBm up: at -12 dBm 2.15 V at tt, 2.16 V at ss and 2.03 V at ff, and at
+the -10 dBm wake level 2.71 V at tt and ss and 2.59 V at ff, with 1.34 V at
+-15 dBm (pce bench, extracted core, the bench records, section 9). At 0 dBm
+the clamp bench reads OXTT V at tt, OXSS V at ss and OXFF V at ff, and
+3.26 V at ss, 70 C with low passives (crossing record). Three recorded
+attempts did not bring the -10 dBm point within 2.0 V, because the rail
+itself reaches 1.86 to 1.95 V there (the design failures, section 1.10).
+The highest input power that keeps every oxide within 2.0 V lies between
+-15 and -12 dBm at every corner; it is not yet pinned down, which waits for
+the input power sweep. This is an open item of the design.
 
-At ff and 70 C the clamp's knee falls to 1.675 V at 0.25 mA (clampac bench),
+At ff and 70 C the clamp's knee falls to 1.758 V at 0.25 mA (clampac bench),
 which is the top of the rail there.
