@@ -13,26 +13,32 @@ netlist. All of them are schematic runs.
 2. Run times
 ============
 
-One wake run was timed on the first complete netlist of the working tree,
-before the blocks were committed. It took 17 min 53 s of CPU time at tt,
-single-threaded, for 10 us of transient with a 40 ps step. The bench list was
-kept with three wake runs on that basis.
+The CI run of commit 5b2989c (a fresh clone with ``shared`` beside it,
+``CI=true bash .ci/run``) took 1577 s on 8 cores and ended SIGNOFF OPEN for
+``signoff/galux.toml`` and SIGNOFF PASS for ``signoff/rectifier_core.toml``.
+Its log gives the time of each bench run from the run folders' file times,
+which is wall time: it exceeds the CPU time while more runs than cores share
+the machine.
 
-The CI run of commit b76a64f took 996 s on 8 cores. Its log gives the time of
-each bench run from the run folders' file times, which for a single-threaded
-ngspice run is its CPU time to within the machine's load.
+===================  ======  ===================
+Bench                Runs    Seconds per run
+===================  ======  ===================
+wake                 3       1255 to 1315
+clamp                3       772 to 815
+pce (galux)          10      195 to 280
+pce (core)           3       246 to 283
+pgood                90      12 to 15
+idle                 3       96 to 110
+clampac              3       under 1
+switch               3       about 1
+===================  ======  ===================
 
-========  ======  ===================
-Bench     Runs    Seconds per run
-========  ======  ===================
-wake      3       about 970
-clamp     3       589 to 610
-pce       7       77 to 79
-pgood     90      about 8
-idle      1       76
-clampac   3       under 1
-switch    3       about 1
-========  ======  ===================
+The wake runs hold the run back: the longest, at ff, took 1315 s. They took
+about 970 s each on commit b76a64f. Since then the core gained six poly
+bleeds, whose kit model made the pce bench 3.5 times slower (the design
+failures, section 1.8), and its extraction, and reset_hold came in; which
+of them costs the wake bench most was not measured. The planted faults took 139 s (pgood) and 4 s
+(the core's LVS).
 
 3. Start offsets of the pce bench
 =================================
@@ -225,19 +231,20 @@ The wake and clamp benches hold the sequencer's cells and run gear with a
 through ``signoff sim`` at ff, the corner where the idle bench's 0.5 ns step
 had corrupted the flip-flops, on the tree of commit 24bbab6.
 
-=====================  ==========  ==========
-Figure                 40 ps       20 ps
-=====================  ==========  ==========
-wake: power-good (us)  1.599       1.591
-wake: release (us)     4.5015      4.5015
-wake: VMCU (V)         1.5450      1.5447
-wake: pg_early_frac    0.1116      0.1120
-wake: rst_early_frac   0.00067     0.00067
-clamp: rail_max_v      CLAMP40     1.7364
-clamp: oxide_max_v     OXIDE40     3.1091
-=====================  ==========  ==========
+=========================  ==========  ==========
+Figure                     40 ps       20 ps
+=========================  ==========  ==========
+wake: power-good (us)      1.599       1.591
+wake: release (us)         4.5015      4.5015
+wake: VMCU (V)             1.5450      1.5447
+wake: pg_early_frac        0.1116      0.1120
+wake: rst_early_frac       0.00067     0.00067
+clamp: rail_max_v          1.7354      1.7364
+clamp: oxide_max_v         3.1062      3.1091
+=========================  ==========  ==========
+
 
 The 40 ps figures of the wake bench are from ``signoff sim`` on the same
-tree; those of the clamp bench are from the CI run named in the README's
-results table. The idle bench's halved step is in the design failures,
+tree and equal those of the CI run of commit 5b2989c; those of the clamp
+bench are from that CI run. No figure moves by more than 0.5 %. The idle bench's halved step is in the design failures,
 section 5.2.

@@ -16,7 +16,7 @@ The rectifier core is drawn (``layout/rectifier_core.tcl``), and every figure
 of the core below comes from its extracted netlist; the other blocks are
 simulated as their schematics, the sequencer as its kit cells. Unless a
 section names another run, the figures come from the CI run of ``make test``
-on commit CIHASH, which ran ``signoff run`` on ``signoff/galux.toml`` and on
+on commit 5b2989c, which ran ``signoff run`` on ``signoff/galux.toml`` and on
 ``signoff/rectifier_core.toml``.
 
 2. Pins
@@ -112,8 +112,8 @@ The rail and housekeeping figures are listed below.
 ====================================================  =======  =======  =======
 Figure                                                tt       ss       ff
 ====================================================  =======  =======  =======
-Highest rail from a 0 V start at 0 dBm, PD high (V)   RMTT     RMSS     RMFF
-Settled rail at 0 dBm (V)                             RSTT     RSSS     RSFF
+Highest rail from a 0 V start at 0 dBm, PD high (V)   1.823     1.873     1.735
+Settled rail at 0 dBm (V)                             1.801     1.850     1.716
 Clamp knee at 0.25 mA, clamp alone (V)                1.843    1.895    1.758
 Clamp loop phase margin, worst of the sweep (deg)     78.5     78.9     79.0
 Power-good rising threshold, 3 sigma high (V)         1.357    1.371    1.321
@@ -156,16 +156,16 @@ The wake bench starts every node at 0 V and switches on -10 dBm of RF with
 47 pF of storage, 9.4 pF and 100 kOhm on VMCU, a 4 MHz clock and PD low. The
 times below are from RF onset.
 
-==========================  =======  =======  =======
-Figure                      tt       ss       ff
-==========================  =======  =======  =======
-Power-good (us)             WPTT     2.600    1.599
-Reset release (us)          WRTT     5.502    4.502
-Reset assertions to 10 us   0        0        0
-VMCU at 10 us (V)           WVTT     1.695    1.545
-Highest PGOOD before PG     WGTT     0.134    0.112
-Highest RST_N before PG     WSTT     0.0015   0.0007
-==========================  =======  =======  =======
+============================  =======  =======  =======
+Figure                        tt       ss       ff
+============================  =======  =======  =======
+Power-good (us)               1.964    2.600    1.599
+Reset release (us)            4.752    5.502    4.502
+Reset assertions to 10 us     0        0        0
+VMCU at 10 us (V)             1.648    1.695    1.545
+Highest PGOOD before PG       0.121    0.134    0.112
+Highest RST_N before PG       0.0008   0.0015   0.0007
+============================  =======  =======  =======
 
 The last two rows are fractions of VDD, taken once VDD exceeds 0.5 V and up
 to power-good. Below 0.5 V of VDD the kit cells are not defined and RST_N may
@@ -191,7 +191,7 @@ The rectifier's gate oxides see more than the design budget of 2.0 V from
 -12 dBm up: at -12 dBm 2.15 V at tt, 2.16 V at ss and 2.03 V at ff, and at
 the -10 dBm wake level 2.71 V at tt and ss and 2.59 V at ff, with 1.34 V at
 -15 dBm (pce bench, extracted core, the bench records, section 9). At 0 dBm
-the clamp bench reads OXTT V at tt, OXSS V at ss and OXFF V at ff, and
+the clamp bench reads 3.30 V at tt, 3.40 V at ss and 3.11 V at ff, and
 3.26 V at ss, 70 C with low passives (crossing record). Three recorded
 attempts did not bring the -10 dBm point within 2.0 V, because the rail
 itself reaches 1.86 to 1.95 V there (the design failures, section 1.10).

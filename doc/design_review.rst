@@ -42,8 +42,10 @@ The findings of the plan review are listed below.
      - blocks
      - Knee set at ss and 0 C. The clamp's share of the idle budget is
        0.8 uA. The rail tops out near 1.6 V at ff and 70 C.
-     - clamp row at every corner, idle row at tt. The crossing with low
-       resistors is not run yet.
+     - clamp row at every corner, idle row at tt. The crossings with low
+       and high passives are in the crossing record.
+       The rail reaches 1.873 V at ss (CI run of commit 5b2989c).
+       The knee at ss and 0 C is 1.895 V.
    * - DR-3
      - A stability bench on 10 pF reads a margin that the 47 pF rail does
        not have, and an AC run at a false operating point still prints a
@@ -67,7 +69,7 @@ The findings of the plan review are listed below.
      - The reference is compensated by a weak-inversion pair, never by
        the poly resistor, whose temperature coefficient ngspice drops.
      - pg_rise, pg_fall and pg_hyst rows, 30 samples at every corner, with
-       vref_v printed. The crossings are not run yet.
+       vref_v printed. The crossings with 10 samples are in the crossing record.
    * - DR-6
      - On a rail falling at 0.3 V/us a slow comparator asserts reset 50 to
        80 mV below its static threshold.
@@ -98,9 +100,9 @@ The findings of the plan review are listed below.
      - A device-voltage budget of 2.0 V across any rectifier oxide at
        0 dBm.
      - The clamp bench prints oxide_max_v, which the project's own row
-       ``oxide`` holds to 2.0 V at every corner. It reads 2.89 V at ss in
-       the CI run of commit b76a64f (schematic), so the row is open and the
-       datasheet states the limit of use.
+       ``oxide`` holds to 2.0 V at every corner. It reads 3.40 V at ss in
+       the CI run of commit 5b2989c (extracted core), so the row is open
+       and the datasheet states the limit of use.
    * - DR-10
      - Bias nodes settle with time constants of 10 us to 1 ms, so a short
        run from typed starts prints a transient.
@@ -108,17 +110,18 @@ The findings of the plan review are listed below.
      - The pce deck settles every bias node inside the run and refuses
        pce_pct when VDD drifts more than 0.5 % over its window.
      - ``make offsets``. On commit a9e0654 (schematic) starts 0.2 V apart
-       gave 67.1 %, 69.7 % and 67.3 %, which misses 1 %, so the case is
-       open. The far start trips
-       the drift check. The result is in the bench records.
+       gave 67.1 %, 69.7 % and 67.3 %. With every gate node bled (DR-12)
+       all three give 69.16 % on the extracted core, and a 0 V start with
+       no settling trips the drift check (bench records, section 3).
    * - DR-11
      - Three long wake runs, 90 pgood runs and the faults add to about
        29 minutes on 8 cores.
      - margin
      - The pgood ramps are fast, one wake run was timed first and the
        faults aim at short benches.
-     - CI log lists each bench run's time. The CI run of commit
-       b76a64f took about 17 minutes on 8 cores.
+     - CI log lists each bench run's time and names the longest. The CI
+       run of commit 5b2989c took 1577 s on 8 cores, its wake runs 1255
+       to 1315 s each.
 
 3. Cases of the second reading
 ==============================
@@ -142,8 +145,8 @@ The second reading of the plan added the cases below.
      - The M5 and M6 gate swing is divided by a capacitor to VSS.
        oxide_max_v covers M1 to M6 and D1 to D8.
      - Project row ``oxide`` on the clamp bench at every corner, which is
-       missed at 2.89 V (CI run of commit b76a64f, schematic) and listed as
-       open.
+       missed at 3.40 V (CI run of commit 5b2989c, extracted core) and
+       listed as open.
    * - SR-2
      - Tens of pF on VMCU share the storage charge when the switch closes,
        VDD falls below the falling threshold and the sequence repeats.
@@ -165,8 +168,9 @@ The second reading of the plan added the cases below.
 
 A review of commit d901c5b ran each case below on the schematics. DR-19,
 DR-22 and DR-23 come from the same review of the plan for the drawn core.
-"The design runs" below are ``signoff sim`` runs of the tree of commit
-24bbab6, on the extracted core where the core is in the bench.
+The rows and faults named in the last column ran in the CI run of commit
+5b2989c, on the extracted core where the core is in the bench; the other
+runs named are in the bench records.
 
 .. list-table::
    :header-rows: 1

@@ -99,14 +99,14 @@ no settling and 200-cycle windows, and drifts 41 %.
 
 Three attempts were made to hold every oxide of the core within 2.0 V at
 -10 dBm, hand runs at tt with the network retuned to each core and kit
-resistors. None met it, because the rail itself reaches 1.92 to 1.97 V at
+resistors. None met it, because the rail itself reaches 1.91 to 1.97 V at
 -10 dBm across 100 kOhm and RFP then peaks at 2.1 to 2.2 V.
 
 =====================================  ==========  ==========  ==========  ===========
 Attempt                                -15 dBm     -10 dBm     -10 dBm     -10 dBm
                                        PCE (%)     VDD (V)     PCE (%)     oxide (V)
 =====================================  ==========  ==========  ==========  ===========
-1, the kept core with RG2 at 4 MOhm   72.7        1.91        70.4        2.69
+1, kept core, RG2 at 4 MOhm            72.7        1.91        70.4        2.69
 2, C1 to C4 cut to 4 x 4 um            64.2        1.97        76.9        2.53
 3, as 2, weaker D1 and 4 um D3         59.3        1.92        72.1        2.38
 =====================================  ==========  ==========  ==========  ===========

@@ -114,7 +114,7 @@ def step_rst(command, result, runs, names, folder):
     lines += [f"     - {name}" for name in names]
     lines.append("     - Status")
     for run, (figures, error) in runs.items():
-        lines.append(f"   * - {run}")
+        lines.append(f"   * - ``{run}``")
         lines += [f"     - {figures.get(name, '')}" for name in names]
         if error:
             status = "failed: " + error[:100]

@@ -41,46 +41,55 @@ pulling the rail below the falling threshold of power-good.
 ## 2. Results
 
 The table below gives every row of the specification as the CI run of
-`signoff run signoff/galux.toml` on commit b76a64f measured it. Every figure
-is from the schematic netlists, since no layout is drawn yet, and is the worst
-over the corners that the row names (tt, ss and ff unless it says otherwise).
-The verdict of that run is SIGNOFF OPEN, and the open items are listed in
-`signoff/pending`.
+`make test` on commit 5b2989c measured it (a fresh clone with `shared`
+beside it, `CI=true bash .ci/run`). The rectifier core is drawn, and every
+bench that holds it (pce, wake, clamp) simulates its extraction; the other
+blocks are their schematics, the sequencer its kit cells. Each figure is
+the worst over the corners that the row names (tt, ss and ff unless it says
+otherwise). `signoff run signoff/galux.toml` ended SIGNOFF OPEN, every
+failed item standing in `signoff/pending`, and `signoff run
+signoff/rectifier_core.toml` ended SIGNOFF PASS: no DRC error, an LVS match
+of 28 devices and 4 ports, and the rail at -12 dBm met on the extraction.
 
 | Row | Limit | Worst | At | Netlist | Status |
 |-----|-------|-------|----|---------|--------|
-| main_typ, VMCU 10 us after -10 dBm onset | at least 1.0 V | 1.604 V | tt | schematic | met |
-| main, the same at every corner | at least 1.0 V | 1.474 V | ff | schematic | met |
-| sensitivity, rail across 100 kOhm at -12 dBm | at least 1.0 V | 1.421 V | ff | schematic core (extracted required) | met on the schematic |
-| pce_m15, PCE at -15 dBm | at least 30 % | 61.4 % | ff | schematic core (extracted required) | met on the schematic |
-| pce_m25, PCE at -25 dBm, stretch | at least 15 % | refused on drift (-0.81 %) | tt | schematic core | not measured |
-| wake_release, reset release | at most 8 us | 4.75 us | ff | schematic | met |
-| wake_held, reset assertions to 10 us | 0 | 0 | all | schematic | met |
-| pg_rise, 3 sigma of 30 samples | at most 1.45 V | 1.440 V | ss | schematic | met |
-| pg_fall, 3 sigma of 30 samples | at least 1.0 V | 1.013 V | ff | schematic | met |
-| pg_hyst, 3 sigma of 30 samples | at least 50 mV | 67.1 mV | ff | schematic | met |
-| clamp, highest rail at 0 dBm | at most 1.95 V | 1.881 V | ss | schematic | met |
-| clamp_pm, clamp loop phase margin | at least 45 deg | 79.3 deg | ss | schematic | met |
-| idle, detector, clamp and sequencer at 1.5 V | at most 1.8 uA | 1.415 uA | tt | schematic, sequencer as cells | met |
+| main_typ, VMCU 10 us after -10 dBm onset | at least 1.0 V | 1.648 V | tt | extracted core, schematic rest | met |
+| main, the same at every corner | at least 1.0 V | 1.545 V | ff | extracted core, schematic rest | met |
+| sensitivity, rail across 100 kOhm at -12 dBm | at least 1.0 V | 1.460 V | ff | extracted core | met |
+| pce_m15, PCE at -15 dBm | at least 30 % | 53.0 % | ff | extracted core | met |
+| pce_m25, PCE at -25 dBm, stretch | at least 15 % | 43.6 % | tt | extracted core | met |
+| wake_release, reset release | at most 8 us | 5.50 us | ss | extracted core, schematic rest | met |
+| wake_held, reset assertions to 10 us | 0 | 0 | all | extracted core, schematic rest | met |
+| pg_rise, 3 sigma of 30 samples | at most 1.45 V | 1.371 V | ss | schematic | met |
+| pg_fall, 3 sigma of 30 samples | at least 1.0 V | 1.102 V | ff | schematic | met |
+| pg_hyst, 3 sigma of 30 samples | at least 50 mV | 76.4 mV | ff | schematic | met |
+| clamp, highest rail at 0 dBm | at most 1.95 V | 1.873 V | ss | extracted core, schematic rest | met |
+| clamp_pm, clamp loop phase margin | at least 45 deg | 78.5 deg | tt | schematic | met |
+| idle, detector, clamp and sequencer at 1.5 V | at most 1.8 uA | 1.205 uA | tt | schematic, sequencer as cells | met |
 | dynamic_range | at least 6 dB | | | model | not built yet |
 | peak_pce, stretch | at least 60 % | | | model | not built yet |
 | model_match | at most 5 % | | tt, ss | model | not built yet |
 | logic_bench, logic_reset | 0 | | | Icarus | not built yet |
 | flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | | | OpenROAD | not built yet |
 
-The project adds three rows of its own, measured in the same run.
+The project adds rows of its own, measured in the same run.
 
 | Row | Limit | Worst | At | Netlist | Status |
 |-----|-------|-------|----|---------|--------|
-| oxide, highest voltage across a rectifier oxide at 0 dBm | at most 2.0 V | 2.886 V | ss | schematic | missed |
+| oxide, highest voltage across a rectifier oxide at 0 dBm | at most 2.0 V | 3.401 V | ss | extracted core, schematic rest | missed, listed |
+| oxide_m10, the same at -10 dBm | at most 2.0 V | 2.714 V | ss | extracted core | out of reach after three attempts, listed |
 | switch_drop, load switch drop at 18 uA | at most 50 mV | 20.1 mV | ss | schematic | met |
-| switch_leak, load switch off leakage | at most 0.5 uA | 0.0016 uA | ff | schematic | met |
+| switch_leak, load switch off leakage | at most 500 nA | 1.6 nA | ff | schematic | met |
+| idle_release, reset released in the idle bench at 1.5 V | at least 0.8 | 1 | ss, ff | schematic, sequencer as cells | met |
+| wake_pg_early, highest PGOOD over VDD before power-good | at most 0.3 | 0.134 | ss | extracted core, schematic rest | met |
+| wake_rst_early, highest RST_N over VDD before power-good | at most 0.3 | 0.0015 | ss | extracted core, schematic rest | met |
 
-The whole CI run took 996 s on 8 cores. Each wake run took about 970 s,
-each clamp run about 600 s, each pce run about 78 s, each pgood sample about
-8 s and the idle run 76 s, as the CI log lists them. Before the bench list
-was frozen, one wake run was timed at tt on the first complete netlist, and
-it took 17 min 53 s of CPU time.
+The drawn core covers 5800.5 um2, against 6.48e3 um2 for the reference
+paper's core. Both planted faults were caught: the cut hysteresis feedback of
+the power-good detector failed pg_hyst, and a coupling capacitor strapped to
+the wrong RF pin failed LVS. The whole CI run took 1577 s on 8 cores; the
+wake runs, 1255 to 1315 s each, set its length (the bench records, section
+2, list every bench).
 
 ## 3. Use
 
