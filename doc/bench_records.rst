@@ -199,9 +199,9 @@ bridge is missed there and listed. The oxide exceeds 2.0 V from -12 dBm up
 ===================================
 
 ``make mismatch`` ran ten fixed-seed mismatch samples of the pce bench at
--15 dBm at tt and at ss, on the extraction of the drawn core, on the tree of
-commit 24bbab6. The generated record, with every sample, is below; the
-spread is summarised here.
+-15 dBm at tt and at ss, on the extraction of the drawn core. The generated
+record below, with every sample, names the commit it ran on; a first run on
+commit 24bbab6 gave the same figures. The spread is summarised here.
 
 ======  ========================  ========  ==========================  =========
 Corner  PCE (%), least to most    sigma     VDD (V), least to most      sigma (V)

@@ -79,17 +79,17 @@ CI judges, with the same figures.
 ======  =========  ========  ========  ===========  ============  ========
 Corner  Pin (dBm)  VDD (V)   PCE (%)   Pins (uW)    Coils (uW)    Cin (fF)
 ======  =========  ========  ========  ===========  ============  ========
-tt      -25        0.215     43.6      1.06                       70.6
-tt      -20        0.575     69.6      4.75                       70.3
-tt      -15        1.054     69.2      16.06        12.89         70.0
-tt      -12        1.558     76.2      31.87                      69.1
-tt      -10        1.953     74.4      51.26                      69.4
-ss      -20        0.513     66.1      3.98                       74.3
+tt      -25        0.215     43.6      1.06         2.06          70.6
+tt      -20        0.575     69.6      4.75         4.65          70.3
+tt      -15        1.054     69.2      16.06        12.88         70.0
+tt      -12        1.558     76.2      31.87        26.03         69.1
+tt      -10        1.953     74.4      51.26        39.79         69.4
+ss      -20        0.513     66.1      3.98         5.06          74.3
 ss      -15        1.077     78.2      14.82        13.58         73.4
-ss      -12        1.563     81.3      30.03                      73.1
-ff      -20        0.480     43.8      5.25                       67.9
+ss      -12        1.563     81.3      30.03        26.85         73.1
+ff      -20        0.480     43.8      5.25         3.59          67.9
 ff      -15        0.940     53.0      16.68        10.77         67.1
-ff      -12        1.460     67.4      31.62                      65.6
+ff      -12        1.460     67.4      31.62        23.07         65.6
 ======  =========  ========  ========  ===========  ============  ========
 
 Over ten mismatch samples at -15 dBm the PCE spreads 68.2 to 69.8 % at tt
