@@ -41,9 +41,6 @@ Rpd     pd_src pd_in 1k
 Xpd     pd_in 0 0 aon aon pd sky130_fd_sc_hd__buf_1
 
 .save v(vdd) v(rst_n) v(sw_on) i(vpgood) i(vclamp) i(vseq)
-.param step_max = 0.5n
-.csparam step_max = {step_max}
-
 * trtol=1 holds the truncation error near the flip-flops' internal edges. At
 * the default of 7 a 0.5 ns step let the reset synchroniser's first stage set
 * and clear on every gated clock edge at ff and 70 C, and reset was never
@@ -51,7 +48,7 @@ Xpd     pd_in 0 0 aon aon pd sky130_fd_sc_hd__buf_1
 .options method=gear trtol=1
 
 .control
-tran $&step_max 12u 0 $&step_max
+tran 0.5n 12u 0 0.5n
 
 .include $ROOT/benches/idle_measure.spice
 .endc

@@ -22,9 +22,10 @@ let falls   = (before gt after) and late
 let relapses = mean(falls)*length(falls)
 
 * Highest PGOOD and RST_N over VDD before power-good, once VDD exceeds 0.5 V.
-* The window ends 5 ns before PGOOD last rises through 0.2 of VDD, which is
-* the start of its real edge, so an earlier pulse counts with its full height
-* and the edge itself does not count.
+* The window ends 5 ns before PGOOD last rises through 0.2 of VDD, so an
+* earlier pulse counts with its full height. The foot of that last edge still
+* lies inside the window, so on a clean rise the figure reads the edge's
+* level 5 ns before 0.2 of VDD, which only makes it larger.
 let rail_on  = v(vdd) gt 0.5
 let pg_rel   = rail_on*v(pgood)/(v(vdd) + 1e-9)
 let rst_rel  = rail_on*v(rst_n)/(v(vdd) + 1e-9)

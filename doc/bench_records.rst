@@ -147,7 +147,9 @@ extracted core behind the retuned network), and ``scripts/plot_wake.py``
 drew the datasheet's plot from it. It printed power-good at 1.964 us, reset
 release at 4.752 us and VMCU at 1.649 V at 10 us.
 
-- PGOOD stays below 0.12 of VDD until power-good, and RST_N below 0.001 of
+- PGOOD peaks at 0.085 of VDD at 0.72 us (VDD 0.60 V) before its edge, and
+  reads 0.120 of VDD on the foot of that edge, which is what pg_early_frac
+  takes. RST_N stays below 0.001 of
   VDD once VDD exceeds 0.5 V. Below 0.5 V of VDD, RST_N rises to about
   0.14 V at 0.35 us, while the kit cells are not yet defined; the switch is
   open then, so the MCU is not supplied.

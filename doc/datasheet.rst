@@ -168,7 +168,9 @@ Highest RST_N before PG       0.0008   0.0015   0.0007
 ============================  =======  =======  =======
 
 The last two rows are fractions of VDD, taken once VDD exceeds 0.5 V and up
-to power-good. Below 0.5 V of VDD the kit cells are not defined and RST_N may
+to 5 ns before PGOOD's final edge crosses 0.2 of VDD. The PGOOD row reads the
+foot of that edge at every corner; before it PGOOD peaks at 0.085 of VDD
+(0.72 us, VDD at 0.60 V) in the plot's run. Below 0.5 V of VDD the kit cells are not defined and RST_N may
 follow the rail to about 0.14 V; the switch is open then.
 
 The sequencer closes the switch on the eighth clock edge after power-good,
