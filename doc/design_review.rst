@@ -263,6 +263,7 @@ runs named are in the bench records.
        own rail, and ss at 70 C and ff at 0 C were never run.
      - test gap
      - ``make crossings`` runs the temperature crossings with the other
-       passive corner for every bench and the supply crossings for idle
-       and switch.
+       passive corner for every bench, the supply crossings for the switch,
+       and idle at 1.8 V at ss and 0 C. Idle is not run at 1.0 V, where the
+       rail is below power-good's falling threshold and reset is held.
      - The crossing records linked from the bench records.

@@ -39,7 +39,7 @@ PLANS = {
             "1.8 V (ss_cold_high) for the benches that hold the rail from a source. The pce, "
             "clamp, clampac and pgood benches make or ramp their own rail, so a supply crossing "
             "only repeats a corner for them. The idle bench measures the released sequencer, "
-            "so it runs at 1.5 V at ss_hot and ff_cold and at ss_cold_high's 1.8 V; at "
+            "so it runs at 1.5 V at ss_hot and ff_cold and at 1.8 V at ss_cold_high; at "
             "ff_hot_low's 1.0 V the rail is below power-good's falling threshold, reset is "
             "held and there is no released state to measure, so it is not run there."),
         "steps": [
@@ -49,7 +49,8 @@ PLANS = {
             ("clampac", CROSSING_RAIL, [], None, ["pm_deg", "knee_v", "idle_ua"]),
             ("pgood", CROSSING_RAIL, [], 10, ["rise_v", "fall_v", "hyst_mv", "vref_v", "fall_delay_us"]),
             ("idle", CROSSING_RAIL, ["vdd=1.5"], None, IDLE_FIGURES),
-            ("idle", "ss_cold_high", [], None, IDLE_FIGURES),
+            # The idle row sets 1.5 V, which would override the corner's rail.
+            ("idle", "ss_cold_high", ["vdd=1.8"], None, IDLE_FIGURES),
             ("switch", CROSSING_SUPPLY, [], None, ["drop_mv", "leak_na", "dip_mv"]),
         ],
     },
