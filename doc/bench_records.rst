@@ -222,6 +222,10 @@ the pce_m15 row.
 
 ``make crossings`` ran each block's shortest bench at the crossings of the
 specification's ranges. The generated record, failures included, is below.
+Two findings stand out. At 1.8 V, ss and 0 C the clamp already conducts and
+the idle total is 46.2 uA, and at 1.5 V, ss, 70 C with low passives it is
+2.06 uA; the idle row is set at 1.5 V and typical only, and both are listed
+as open. At 0 dBm the clamp bench reads 3.26 V across an oxide at ss_hot.
 
 .. include:: records/crossings.rst
 

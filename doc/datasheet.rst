@@ -202,4 +202,6 @@ The highest input power that keeps every oxide within 2.0 V lies between
 the input power sweep. This is an open item of the design.
 
 At ff and 70 C the clamp's knee falls to 1.758 V at 0.25 mA (clampac bench),
-which is the top of the rail there.
+which is the top of the rail there. With the rail held at 1.8 V, the top of
+its range, the clamp already conducts: 45.5 uA at ss and 0 C (idle bench,
+crossing record).
