@@ -310,3 +310,39 @@ changed nothing, because PG was at 0.36 of the rail there and the kit cells
 are undefined at that supply. A small block of low-threshold devices
 (reset_hold) clamps RST_N while PG is low and holds it below 0.001 of the
 rail on the same rise.
+
+6. Real-number model
+====================
+
+6.1 Staircase phases that had not settled
+-----------------------------------------
+
+The first fit staircase held each new amplitude for 400 RF cycles and each
+load step for 200, at 40 steps a cycle. At tt the phases below 0.7 V of
+amplitude drifted 0.9 to 2.9 % over their 80-cycle windows, because G1 and G3
+follow the rail through their 8 MOhm bleeds while the gate-lowering diodes are
+off, about 350 cycles a time constant. With 1500 and 1000 cycles below 0.7 V
+the load step at 0.75 V still drifted 0.87 % at ss, where the diodes start
+later. Phases below 1.0 V of amplitude now settle 1500 and 1000 cycles, the
+others 450 and 200, and a run in which any phase still drifts more than 0.5 %
+is run again with every settling tripled. The step was raised to 30 a cycle to
+pay for it: at 0.95 V and above the rail moved by under 0.03 % against the
+40-step run, and the typical model's dynamic range by 0.02 dB.
+
+6.2 Knots of a current-limited source
+-------------------------------------
+
+On the core with D7 and D8 made low-threshold, the amplitudes up to 0.6 V
+drove the same 0.17 uA into 100 kOhm and into 50 kOhm, and the fit divided
+noise by noise: kappa came out negative and the fit stopped. A knot whose
+heavier load draws under 5 % more current now borrows kappa from the knot
+above and takes its series resistance as a lower bound, and the bench says so.
+
+6.3 Exit status of a failed model
+---------------------------------
+
+The model ended on a bad parameter file with ``$finish(1)``, which leaves
+vvp's exit status at 0, so the logic bench caught it only through its printed
+message. It now stops with ``$fatal``. Icarus also mis-compares a string
+``case`` against literals of other lengths, so the parameter names are matched
+by an ``if`` chain.

@@ -107,15 +107,19 @@ network and writes `benches/match.spice`), `make offsets` (the start-offset
 case of the pce bench), `make sequencer` (builds `build/sequencer.spice`
 from `rtl/sequencer.sv`), `make layout` (draws the rectifier core into
 `build/layout/rectifier_core.gds` from `layout/rectifier_core.tcl`), `make pex`
-(extracts the drawn core and runs pce on it at -15 dBm and tt), `make
-crossings` and `make mismatch` (the recorded runs of `doc/records/`). The
-targets `model` and `sweep` are not built yet and stop with an error.
+(extracts the drawn core and runs pce on it at -15 dBm and tt), `make model
+CORNER=tt` (fits the real-number model `model/galux_rnm.sv` at one corner
+into `build/model/`, and at tt also rewrites the committed
+`model/galux_tt.params` that the logic bench reads), and the recorded runs of
+`doc/records/`: `make sweep`, `make loads`, `make weak_rf`, `make dropout`,
+`make crossings` and `make mismatch`.
 
 ## 4. Tools
 
 The project needs ngspice, Yosys with `read_slang`, Icarus Verilog, Magic
-(for `make layout`), Python 3 with NumPy (for `make match`) and matplotlib
-(for `scripts/plot_wake.py`), KLayout's Python module in `$PYTHON_EXE` (for
+(for `make layout`), OpenROAD-flow-scripts under `$FLOW_HOME` (for the flow
+bench), Python 3 with NumPy (for `make match`) and matplotlib (for the plot
+scripts), KLayout's Python module in `$PYTHON_EXE` (for
 `scripts/plot_layout.py`), the SKY130 PDK under `$PDK_ROOT` and the sign-off
 command `signoff`, which
 judges every row of the specification. `signoff run` ends in one verdict line,
@@ -132,6 +136,8 @@ The source tree is laid out as below.
 | `cells/` | One hand-written SPICE subcircuit a block, and the top `galux.spice` |
 | `layout/rectifier_core.tcl` | Magic script that draws the rectifier core |
 | `rtl/sequencer.sv` | Wake-up sequencer |
+| `model/` | Real-number model, its fit, its sweep and the generated typical parameters |
+| `flow/` | The sequencer through the kit's stock OpenROAD flow |
 | `scripts/` | Sequencer synthesis and cell netlist writer, matching-network tuner, recorded-run writer, plots |
 | `benches/` | ngspice testbenches, one a bench of `signoff/galux.toml` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
