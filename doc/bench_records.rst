@@ -254,3 +254,56 @@ The 40 ps figures of the wake bench are from ``signoff sim`` on the same
 tree and equal those of the CI run of commit 5b2989c; those of the clamp
 bench are from that CI run. No figure moves by more than 0.5 %. The idle bench's halved step is in the design failures,
 section 5.2.
+
+13. Real-number model and its planted fault
+===========================================
+
+``make model CORNER=tt``, ``ss`` and ``ff`` ran the model bench through
+``signoff sim`` on the tree of commit 7b6e2b0 with eleven simulations
+sharing the 8 cores; each took 543 to 576 s. The bench fits the model on
+the extraction of the drawn core and on the schematics of the clamp,
+detector and switch, sweeps the fitted model from -28 to -5 dBm of
+available power and runs the -15 dBm point of the pce bench apart. The
+figures are below; the dynamic range is read on the power delivered to the
+pins, over the sweep points whose pin amplitude lies between the end knots.
+
+======  ============  ==============  ===================  =======================  ==========
+Corner  DR (dB)       Peak PCE (%)    Model at -15 dBm     Transistors at -15 dBm   Error (%)
+======  ============  ==============  ===================  =======================  ==========
+tt      16.95         75.08           1.0564 V, 69.2 %     1.0538 V, 69.2 %         0.25
+ss      12.59         80.39           1.0834 V, 78.3 %     1.0762 V, 78.2 %         0.67
+ff      8.03          68.34           0.9405 V, 53.3 %     0.9402 V, 53.0 %         0.03
+======  ============  ==============  ===================  =======================  ==========
+
+The model then took its knots between the end knots by their open-circuit
+rail and load-free pin power (the design failures, section 6.4). Its sweep
+of the same parameter files moved the dynamic range by at most 0.02 dB and
+the -15 dBm rail by at most 0.5 mV.
+
+Candidates for the circuit fault were built as copies of the tree with the
+schematic and the layout script patched together, the layout rebuilt, and
+the model bench run through ``signoff sim``. The dynamic ranges below were
+read again from each run's parameter file with the model of the present
+tree, which takes only sweep points between the end knots. A range marked
+"at least" ends at the top of the sweep with PCE still above 0.8 of its
+peak.
+
+=============================================  ========  ========  ========
+Slip (half A; half B mirrors it)               tt (dB)   ss (dB)   ff (dB)
+=============================================  ========  ========  ========
+None, the clean core                           16.94     12.59     8.04
+M5 and D7 returned to VSS (DR-8)               8.48      7.93      9.61
+D7 made low-threshold                          9.6                 at least 8.60
+M5 and D7 returned to VDD                                          at least 6.44
+M5 and D7 returned to the opposite pin                             9.82
+M5 with 0.4 um for 4 um                                            8.06
+D7's gate on RFP, the diode reversed                               7.38
+C2's bottom plate on RFN, G2 uncoupled                             at least 8.42
+=============================================  ========  ========  ========
+
+No candidate brought the dynamic range under the 6 dB of the row at any
+corner that was run. The low-threshold D7 at tt ran in an earlier form of
+the bench (30 steps a cycle, the same settling); its other corners were
+stopped unfinished. The miswiring to VSS moves every figure of the model:
+at tt the dynamic range from 16.9 to 8.5 dB, the peak PCE from 75.1 to
+69.7 % and the model's rail at -15 dBm from 1.056 to 0.853 V.

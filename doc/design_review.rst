@@ -166,8 +166,8 @@ The second reading of the plan added the cases below.
 4. Findings of the review of commit d901c5b
 ===========================================
 
-A review of commit d901c5b ran each case below on the schematics. DR-19,
-DR-22 and DR-23 come from the same review of the plan for the drawn core.
+A review of commit d901c5b ran each case below on the schematics. DR-19 to
+DR-23 come from the same review of the plan for the drawn core and the model.
 The rows and faults named in the last column ran in the CI run of commit
 5b2989c, on the extracted core where the core is in the bench; the other
 runs named are in the bench records.
@@ -247,10 +247,35 @@ runs named are in the bench records.
      - Faults planted in the core's schematic miss the extracted netlist
        that is simulated.
      - false result
-     - The capacitor fault patches layout/rectifier_core.tcl, rebuilds with
-       ``make layout`` and sits in signoff/rectifier_core.toml with
-       ``fails = "lvs"``.
-     - The faults check of signoff/rectifier_core.toml in CI.
+     - Both core faults patch layout/rectifier_core.tcl and rebuild with
+       ``make layout``. The capacitor fault sits in
+       signoff/rectifier_core.toml with ``fails = "lvs"``; the nested
+       rectifiers returned to VSS patch the schematic too, and the patched
+       layout matched the patched schematic in LVS.
+     - The faults checks of both configurations in CI.
+   * - DR-20
+     - A weaker nested rectifier may leave the model's dynamic range above
+       6 dB. Run at tt: D7 and D8 made low-threshold gave 9.6 dB, the
+       nested rectifiers returned to VSS 8.7 dB, against 17.0 dB clean.
+     - fault not caught
+     - The fault kept is the miswiring to VSS. It gives 8.7 dB at tt and
+       8.1 dB at ss, and 0.9 dB at ff, where reverse leakage is highest,
+       against 8.0 dB clean at ff, so the row fails at ff.
+     - The dynamic_range fault in CI; both figures at every corner in the
+       bench records.
+   * - DR-21
+     - The model bench at 12 minutes a corner, its fault rerun and the flow
+       add about 6,100 CPU-s to CI; the logic bench finds no fit in a fresh
+       clone.
+     - margin, blocks logic
+     - The fit drives the core on one staircase of amplitudes, each phase
+       settling from the last, and runs the -15 dBm point with a shorter
+       settling that its drift bound still guards: 9 to 10 minutes a run
+       with eleven runs sharing 8 cores. The logic bench reads the typical
+       parameter file that ``make model CORNER=tt`` writes and that is
+       committed as generated.
+     - The CI log's bench times, with the model bench's run count; the
+       logic bench in the fresh clone of CI.
    * - DR-22
      - An oxide fix after drawing invalidates the layout, match, model and
        datasheet.

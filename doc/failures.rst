@@ -346,3 +346,14 @@ vvp's exit status at 0, so the logic bench caught it only through its printed
 message. It now stops with ``$fatal``. Icarus also mis-compares a string
 ``case`` against literals of other lengths, so the parameter names are matched
 by an ``if`` chain.
+
+6.4 Knots interpolated through an ill-conditioned pair
+------------------------------------------------------
+
+On the core with C2 and C4 left uncoupled, the pin power at 2.2 V of
+amplitude moved by 0.1 % between the two loads, so that knot came out with
+kappa 0.0026, 15 mA of leakage and a threshold of -94.7 V, which cancel at
+the knot itself. Interpolated separately toward the next knot they did not,
+the rail went to zero and the sweep stopped at -5.25 dBm. The model now
+interpolates the open-circuit rail and the load-free pin power, which the
+runs measure well, and takes the threshold and leakage back from them.

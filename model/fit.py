@@ -153,8 +153,10 @@ def fit_clamp(curve):
 # Model equations, as the SystemVerilog model has them
 # ------------------------------------------------------------------------------
 def knot_at(knots, amplitude):
-    """Knot fields interpolated linearly in A and held at the end knots, with
-    the leakage falling as A squared below the first knot."""
+    """Knot fields at A. Between knots Voc = A - Vth - Rs*Ileak and
+    P0 = kappa*A*Ileak are interpolated with Rs, kappa and Cin, and Vth and
+    Ileak are taken back from them. The end knots hold beyond the last, and
+    the leakage falls as A squared below the first."""
     if amplitude <= knots[0]["amplitude_v"]:
         knot = dict(knots[0])
         knot["leak_a"] *= (amplitude / knot["amplitude_v"]) ** 2
@@ -164,7 +166,17 @@ def knot_at(knots, amplitude):
     for low, high in zip(knots, knots[1:]):
         if amplitude <= high["amplitude_v"]:
             share = (amplitude - low["amplitude_v"]) / (high["amplitude_v"] - low["amplitude_v"])
-            return {name: low[name] + share * (high[name] - low[name]) for name in KNOT_FIELDS}
+
+            def between(value):
+                return value(low) + share * (value(high) - value(low))
+
+            knot = {name: between(lambda k, name=name: k[name]) for name in ("rs_ohm", "kappa", "cin_f")}
+            voc = between(lambda k: k["amplitude_v"] - k["vth_v"] - k["rs_ohm"] * k["leak_a"])
+            p0 = between(lambda k: k["kappa"] * k["amplitude_v"] * k["leak_a"])
+            knot["amplitude_v"] = amplitude
+            knot["leak_a"] = p0 / (knot["kappa"] * amplitude)
+            knot["vth_v"] = amplitude - voc - knot["rs_ohm"] * knot["leak_a"]
+            return knot
     raise FitError("no knot spans the amplitude")
 
 

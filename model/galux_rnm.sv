@@ -95,13 +95,26 @@ module galux_rnm #(
     //   forward current  If = (A - Vth - V)/Rs, at least 0
     //   rail current     If - Ileak
     //   pin power        P  = kappa*A*If
-    // Knots are interpolated linearly in A and held beyond the last one. Below
-    // the first, the leakage falls as A squared so that it vanishes without RF.
+    // Between knots the open-circuit rail Voc = A - Vth - Rs*Ileak and the
+    // load-free pin power P0 = kappa*A*Ileak are interpolated linearly in A,
+    // with Rs, kappa and Cin, and Vth and Ileak are taken back from them. Vth
+    // and Ileak alone are ill-conditioned where the pin power hardly moves
+    // with the load, while Voc and P0 are what the runs measure. Beyond the
+    // last knot its values hold. Below the first, the leakage falls as A
+    // squared so that it vanishes without RF.
     real vth, rs, leak, kappa, cin;
+
+    function automatic real knot_voc(input int k);
+        return knot_a[k] - knot_vth[k] - knot_rs[k] * knot_leak[k];
+    endfunction
+
+    function automatic real knot_p0(input int k);
+        return knot_kappa[k] * knot_a[k] * knot_leak[k];
+    endfunction
 
     function automatic void knot_at(input real a);
         int  k;
-        real share;
+        real share, voc, p0;
         if (a <= knot_a[0]) begin
             vth = knot_vth[0]; rs = knot_rs[0]; kappa = knot_kappa[0]; cin = knot_cin[0];
             leak = knot_leak[0] * (a / knot_a[0]) ** 2;
@@ -112,11 +125,13 @@ module galux_rnm #(
             k = 1;
             while (a > knot_a[k]) k++;
             share = (a - knot_a[k-1]) / (knot_a[k] - knot_a[k-1]);
-            vth   = knot_vth[k-1]   + share * (knot_vth[k]   - knot_vth[k-1]);
             rs    = knot_rs[k-1]    + share * (knot_rs[k]    - knot_rs[k-1]);
-            leak  = knot_leak[k-1]  + share * (knot_leak[k]  - knot_leak[k-1]);
             kappa = knot_kappa[k-1] + share * (knot_kappa[k] - knot_kappa[k-1]);
             cin   = knot_cin[k-1]   + share * (knot_cin[k]   - knot_cin[k-1]);
+            voc   = knot_voc(k-1)   + share * (knot_voc(k)   - knot_voc(k-1));
+            p0    = knot_p0(k-1)    + share * (knot_p0(k)    - knot_p0(k-1));
+            leak  = p0 / (kappa * a);
+            vth   = a - voc - rs * leak;
         end
     endfunction
 

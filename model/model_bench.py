@@ -238,10 +238,15 @@ def main():
         fit.write_parameters(parameters, corner, f"model/model_bench.py, the model bench at {corner} (make model CORNER={corner})",
                              links, blocks, knots)
 
+        # Outside the end knots the model only holds them, so those points
+        # are printed but take no part in the figures.
         rows = sweep(folder / "sweep", parameters)
         outside = [row["pin_dbm"] for row in rows if not row["in_range"]]
-        dr_db, peak, low, high, bounded = fit.dynamic_range([row["pins_dbm"] for row in rows],
-                                                            [row["pce_pct"] for row in rows])
+        inside = [row for row in rows if row["in_range"]]
+        if len(inside) < 3:
+            raise BenchError(f"only {len(inside)} sweep points lie between the end knots")
+        dr_db, peak, low, high, bounded = fit.dynamic_range([row["pins_dbm"] for row in inside],
+                                                            [row["pce_pct"] for row in inside])
         model_point = sweep(folder / "check_model", parameters, CHECK_DBM)[0]
         vout_transistors, pce_transistors = check_run(folder / "check", header, netlist)
     except (fit.FitError, BenchError, OSError) as failure:
@@ -257,12 +262,13 @@ def main():
           f"power-good {blocks['pg_rise_v']:.3f} / {blocks['pg_fall_v']:.3f} V; switch {blocks['switch_ohm']:.0f} Ohm")
     for knot in knots:
         print("knot " + " ".join(f"{name} {knot[name]:.4g}" for name in fit.KNOT_FIELDS))
-    print(f"Model sweep {SWEEP_DBM[0]} to {SWEEP_DBM[1]} dBm available: PCE at least 0.8 of its "
+    print(f"Model sweep {inside[0]['pin_dbm']} to {inside[-1]['pin_dbm']} dBm available, between the end "
+          f"knots: PCE at least 0.8 of its "
           f"{peak:.1f} % peak from {low:.2f} to {high:.2f} dBm at the pins"
           + (", still above at an end of the sweep, so the range is a lower bound" if bounded else ""))
     if outside:
         print(f"Model sweep left the fitted amplitudes at {len(outside)} points, from {min(outside)} to "
-              f"{max(outside)} dBm; the end knots hold there")
+              f"{max(outside)} dBm, which take no part in the figures")
     print(f"At {CHECK_DBM} dBm: model {model_point['vdd_v']:.4f} V and {model_point['pce_pct']:.1f} %, "
           f"transistors {vout_transistors:.4f} V and {pce_transistors:.1f} %")
     print(f"dr_db = {dr_db:.3f}")
