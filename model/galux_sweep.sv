@@ -32,13 +32,15 @@ module galux_sweep;
         rload = 100e3;
         for (real dbm = start; dbm <= stop + 1e-9; dbm += step) begin
             model.steady_state(dbm, rload, rail, p_pins, amplitude, in_range);
-            if (p_pins <= 0.0) begin
-                $display("model error: no power reaches the pins at %.2f dBm", dbm);
-                $fatal(1, "model error");
+            if (p_pins > 0.0) begin
+                pce = 100.0 * rail * rail / rload / p_pins;
+                $display("sweep %.3f %.4f %.6f %.4f %.5f %0d", dbm, 10.0 * $log10(p_pins / 1e-3), rail, pce,
+                         amplitude, in_range);
+            end else begin
+                // Below conduction the pins draw no power, so the point has
+                // no place on the delivered-power axis.
+                $display("sweep %.3f nan %.6f 0 %.5f %0d", dbm, rail, amplitude, in_range);
             end
-            pce = 100.0 * rail * rail / rload / p_pins;
-            $display("sweep %.3f %.4f %.6f %.4f %.5f %0d", dbm, 10.0 * $log10(p_pins / 1e-3), rail, pce,
-                     amplitude, in_range);
         end
         $finish;
     end

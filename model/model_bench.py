@@ -242,7 +242,8 @@ def main():
         # are printed but take no part in the figures.
         rows = sweep(folder / "sweep", parameters)
         outside = [row["pin_dbm"] for row in rows if not row["in_range"]]
-        inside = [row for row in rows if row["in_range"]]
+        dark = [row["pin_dbm"] for row in rows if math.isnan(row["pins_dbm"])]
+        inside = [row for row in rows if row["in_range"] and not math.isnan(row["pins_dbm"])]
         if len(inside) < 3:
             raise BenchError(f"only {len(inside)} sweep points lie between the end knots")
         dr_db, peak, low, high, bounded = fit.dynamic_range([row["pins_dbm"] for row in inside],
@@ -266,6 +267,9 @@ def main():
           f"knots: PCE at least 0.8 of its "
           f"{peak:.1f} % peak from {low:.2f} to {high:.2f} dBm at the pins"
           + (", still above at an end of the sweep, so the range is a lower bound" if bounded else ""))
+    if dark:
+        print(f"The model conducts no power at {len(dark)} sweep points, from {min(dark)} to {max(dark)} dBm, "
+              "which take no part in the figures")
     if outside:
         print(f"Model sweep left the fitted amplitudes at {len(outside)} points, from {min(outside)} to "
               f"{max(outside)} dBm, which take no part in the figures")
