@@ -20,7 +20,7 @@ ifneq ($(filter pce,$(MAKECMDGOALS)),)
   endif
 endif
 
-.PHONY: typ pce wake match sequencer test test-measure test-rtl offsets crossings mismatch layout pex model sweep clean
+.PHONY: typ pce wake match sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf dropout layout pex model clean
 
 # ------------------------------------------------------------------------------
 # Sequencer cell netlist
@@ -53,6 +53,47 @@ offsets:
 # Recorded runs outside sign-off, written to doc/records/
 crossings mismatch: build/sequencer.spice
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst
+
+# The core's records simulate its extraction, so the drawn core must exist.
+# weak_rf runs four 40 us wake decks at once, each about two hours.
+RECORD_JOBS ?= 4
+
+weak_rf dropout: build/sequencer.spice
+	$(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
+	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
+
+# The sweep's record and plot put the model fitted at each corner beside it.
+MODEL_PARAMS := $(foreach corner,$(CORNERS),build/model/galux_$(corner).params)
+
+build/model/galux_%.params:
+	$(MAKE) --no-print-directory model CORNER=$*
+
+sweep: $(MODEL_PARAMS)
+loads:
+sweep loads:
+	$(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
+	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
+	$(PYTHON) scripts/plot_pce.py $@ doc/plots/pce_$(if $(filter loads,$@),load,sweep).png
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+# The model bench fits the model at one corner and writes its parameters in
+# its run folder. signoff sim exits 1 on a missed row, so the fit counts as
+# done once the parameter file and the figures are there. The typical file is
+# also committed, for the logic bench, which shares no results with this one.
+MODEL_RUN := build/model/$(CORNER)
+
+model:
+	$(if $(filter $(CORNER),$(CORNERS)),,$(error CORNER takes one of $(strip $(CORNERS)), not '$(CORNER)'))
+	@rm -rf $(MODEL_RUN) && mkdir -p build/model
+	-signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out $(MODEL_RUN)
+	@cat $(MODEL_RUN)/spec/model/$(CORNER)/command.log
+	@test -s $(MODEL_RUN)/spec/model/$(CORNER)/galux_$(CORNER).params \
+	  && grep -q '^dr_db = ' $(MODEL_RUN)/spec/model/$(CORNER)/command.log \
+	  || { echo "make model: the fit at $(CORNER) failed, see $(MODEL_RUN)/spec/model/$(CORNER)/command.log" >&2; exit 1; }
+	cp $(MODEL_RUN)/spec/model/$(CORNER)/galux_$(CORNER).params build/model/galux_$(CORNER).params
+	$(if $(filter tt,$(CORNER)),cp build/model/galux_tt.params model/galux_tt.params)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -99,12 +140,6 @@ pex:
 	@mkdir -p $(dir $(PEX_RUN))
 	signoff sim signoff/rectifier_core.toml pce --corner tt --at pin_dbm=-15 -j 1 --out $(PEX_RUN) | tee $(PEX_RUN).txt
 	@grep -q 'pce_pct=' $(PEX_RUN).txt || { echo "make pex: the pce run printed no pce_pct" >&2; exit 1; }
-
-# ------------------------------------------------------------------------------
-# Parts not built yet
-# ------------------------------------------------------------------------------
-model sweep:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build

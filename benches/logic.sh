@@ -15,7 +15,7 @@ run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 params=$root/model/galux_tt.params
 
-for file in rtl/sequencer.sv scripts/synth_sequencer.tcl model/galux_rnm.sv model/galux_tt.params \
+for file in rtl/sequencer.sv scripts/synth_sequencer.tcl model/galux_rnm.sv model/galux_tt.params benches/logic_harness.svh \
             benches/logic_tb.sv benches/logic_reset_tb.sv "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v"; do
     [[ -s $file ]] || fail "missing $file"
 done
@@ -40,7 +40,7 @@ netlist=$synth/build/sequencer_synth.v
 compile() {
     local name=$1
     shift
-    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o "$run/$name.vvp" "$@" \
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I benches -o "$run/$name.vvp" "$@" \
         "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" > "$run/$name.compile.log" 2>&1 \
         || fail "$name does not compile, see $run/$name.compile.log"
 }

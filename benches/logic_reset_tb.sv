@@ -5,40 +5,7 @@
 
 module logic_reset_tb;
 
-    localparam real PERIOD   = 250.0;
-    localparam real ONSET    = 1000.0;
-    localparam real WAKE_DBM = -10.0;
-    localparam real WEAK_DBM = -15.5;
-
-    real  pin_dbm = WAKE_DBM;
-    logic rf_on   = 1'b0;
-    logic CLK     = 1'b0;
-    logic PD      = 1'b0;
-    real  vdd, vmcu;
-    logic pgood;
-    wire  PG, SW_ON, RST_N;
-
-    galux_rnm model (
-        .pin_dbm (pin_dbm),
-        .rf_on   (rf_on),
-        .sw_on   (SW_ON),
-        .vdd     (vdd),
-        .vmcu    (vmcu),
-        .pgood   (pgood)
-    );
-
-    // The kit's primitives have no initial state, so every flip-flop and the
-    // clock-gate latch start unknown.
-    sequencer dut (.CLK(CLK), .PG(PG), .PD(PD), .SW_ON(SW_ON), .RST_N(RST_N));
-
-    // PG reaches the cells 100 ps after the detector, so the outputs can be
-    // seen unknown before PG first falls.
-    assign #0.1 PG = pgood;
-
-    initial begin
-        #0.5;
-        forever #(PERIOD / 2) CLK = ~CLK;
-    end
+    `include "logic_harness.svh"
 
     // -------------------------------------------------------------------------
     // Unknown outputs

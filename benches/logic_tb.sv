@@ -5,42 +5,10 @@
 
 module logic_tb;
 
-    localparam real PERIOD   = 250.0;
-    localparam real ONSET    = 1000.0;
-    localparam real WAKE_DBM = -10.0;
-    localparam real WEAK_DBM = -15.5;
+    `include "logic_harness.svh"
+
     localparam real VMCU_MIN = 1.0;
     localparam real VMCU_OFF = 0.1;
-
-    real  pin_dbm = WAKE_DBM;
-    logic rf_on   = 1'b0;
-    logic CLK     = 1'b0;
-    logic PD      = 1'b0;
-    real  vdd, vmcu;
-    logic pgood;
-    wire  PG, SW_ON, RST_N;
-
-    galux_rnm model (
-        .pin_dbm (pin_dbm),
-        .rf_on   (rf_on),
-        .sw_on   (SW_ON),
-        .vdd     (vdd),
-        .vmcu    (vmcu),
-        .pgood   (pgood)
-    );
-
-    sequencer dut (.CLK(CLK), .PG(PG), .PD(PD), .SW_ON(SW_ON), .RST_N(RST_N));
-
-    // PG reaches the sequencer 100 ps after the detector, so its fall from
-    // unknown at time zero is an edge that the reset sees, not a race.
-    assign #0.1 PG = pgood;
-
-    // Clock edges sit half a nanosecond off the model's 1 ns steps, so PG
-    // never changes on an edge.
-    initial begin
-        #0.5;
-        forever #(PERIOD / 2) CLK = ~CLK;
-    end
 
     // -------------------------------------------------------------------------
     // Events

@@ -6,9 +6,9 @@ GALUX Bench Records
 ========
 
 This record keeps the runs that are not part of ``signoff run``: hand runs
-made while the blocks were designed, the start-offset case of the pce bench
-and the run times of the benches. Each entry says what was run and on which
-netlist. All of them are schematic runs.
+made while the blocks were designed, the start-offset case of the pce bench,
+the run times of the benches, the model's fits and the recorded runs of the
+make targets. Each entry says what was run and on which netlist.
 
 2. Run times
 ============
@@ -292,6 +292,7 @@ peak.
 Slip (half A; half B mirrors it)               tt (dB)   ss (dB)   ff (dB)
 =============================================  ========  ========  ========
 None, the clean core                           16.94     12.59     8.04
+D7's n-well on RFP, not on VDD (kept)          6.54      6.02      7.68
 M5 and D7 returned to VSS (DR-8)               8.48      7.93      9.61
 D7 made low-threshold                          9.6                 at least 8.60
 M5 and D7 returned to VDD                                          at least 6.44
@@ -302,8 +303,57 @@ C2's bottom plate on RFN, G2 uncoupled                             at least 8.42
 =============================================  ========  ========  ========
 
 No candidate brought the dynamic range under the 6 dB of the row at any
-corner that was run. The low-threshold D7 at tt ran in an earlier form of
+corner that was run. The n-well slip comes nearest and is the fault kept in
+``signoff/galux.toml``: its well junction clamps G2 to about 0.6 V above
+RFP, so M2 conducts backwards whenever RFP swings low, and at ss the pins
+draw 446 uW at 2.2 V of amplitude where the clean core draws about 50 uW.
+Its run at ss stopped in the model's sweep at -28 dBm, where the model then
+refused a point that drew no power; the range above was read from that run's
+parameter file once the sweep passed over such points. The fault is listed
+as not caught. The low-threshold D7 at tt ran in an earlier form of
 the bench (30 steps a cycle, the same settling); its other corners were
 stopped unfinished. The miswiring to VSS moves every figure of the model:
 at tt the dynamic range from 16.9 to 8.5 dB, the peak PCE from 75.1 to
 69.7 % and the model's rail at -15 dBm from 1.056 to 0.853 V.
+
+14. PCE sweep of the extracted core
+===================================
+
+``make sweep`` ran the pce bench from -25 to 0 dBm in 2.5 dB steps at tt,
+ss and ff. No run was refused on drift; the largest drift was 0.47 % at ss
+and -25 dBm. The generated record below gives every run, the sensitivity
+and dynamic range of each corner, and the model's dynamic range beside it.
+The sweep's dynamic range is 17.2, 13.9 and 8.0 dB at tt, ss and ff
+against the model's 16.9, 12.6 and 8.0 dB. The pce bench holds the core
+without the clamp, so above about -10 dBm its rail and oxide readings are
+those of a bare core.
+
+.. include:: records/sweep.rst
+
+15. PCE against load
+====================
+
+``make loads`` ran the pce bench at -15 dBm and tt into 30, 50, 100 and
+200 kOhm. The record is below.
+
+.. include:: records/loads.rst
+
+16. Weak RF
+===========
+
+``make weak_rf`` ran the whole macro at -12 and -14 dBm for 40 us at tt
+and ss, about two hours a run. At -12 dBm reset is released once and held.
+At -14 dBm it chatters, five or six releases and five assertions in 40 us
+at both corners (the design failures, section 5.4). The record is below.
+
+.. include:: records/weak_rf.rst
+
+17. Drop-out
+============
+
+``make dropout`` ran the whole macro at -10 dBm with the RF switched off at
+7 us, after release, at tt, ss and ff. RST_N fell with VDD at 1.137 to
+1.157 V, 0.85 to 1.53 us after the RF was lost, and SW_ON opened with it.
+The record is below.
+
+.. include:: records/dropout.rst

@@ -69,36 +69,90 @@ extracted core and is held fixed.
 4. Characteristics
 ==================
 
-The rectifier's figures from the pce bench are listed below, with 10 pF and
-100 kOhm on VDD. Input power is the available power of the 50 Ohm source, and
-PCE is the load power over the power delivered to the RF pins. They are from
-``signoff sim`` runs at each input power on the tree of commit 24bbab6
-(the bench records, section 9); the -15 and -12 dBm rows are the points that
-CI judges, with the same figures.
+4.1 PCE against input power
+---------------------------
 
-======  =========  ========  ========  ===========  ============  ========
-Corner  Pin (dBm)  VDD (V)   PCE (%)   Pins (uW)    Coils (uW)    Cin (fF)
-======  =========  ========  ========  ===========  ============  ========
-tt      -25        0.215     43.6      1.06         2.06          70.6
-tt      -20        0.575     69.6      4.75         4.65          70.3
-tt      -15        1.054     69.2      16.06        12.88         70.0
-tt      -12        1.558     76.2      31.87        26.03         69.1
-tt      -10        1.953     74.4      51.26        39.79         69.4
-ss      -20        0.513     66.1      3.98         5.06          74.3
-ss      -15        1.077     78.2      14.82        13.58         73.4
-ss      -12        1.563     81.3      30.03        26.85         73.1
-ff      -20        0.480     43.8      5.25         3.59          67.9
-ff      -15        0.940     53.0      16.68        10.77         67.1
-ff      -12        1.460     67.4      31.62        23.07         65.6
-======  =========  ========  ========  ===========  ============  ========
+The rectifier core's figures from the pce bench are listed below, with 10 pF
+and 100 kOhm on VDD and no clamp. Input power is the available power of the
+50 Ohm source, and PCE is the load power over the power delivered to the RF
+pins. They come from ``make sweep``, ``signoff sim`` runs on the extraction
+of the drawn core on the tree of commit e713473 (the bench records, section
+14). Their -15 dBm rows equal the CI run's to the digits shown.
+
+======  =========  ========  ========  ===========  ========  ===========
+Corner  Pin (dBm)  VDD (V)   PCE (%)   Pins (uW)    G2 (V)    Oxide (V)
+======  =========  ========  ========  ===========  ========  ===========
+tt      -25        0.215     43.6      1.06         0.10      0.51       
+tt      -20        0.575     69.6      4.75         0.32      0.74       
+tt      -15        1.054     69.2      16.06        0.73      1.34       
+tt      -12.5      1.462     75.2      28.42        1.21      2.00       
+tt      -10        1.953     74.4      51.26        1.81      2.71       
+tt      -5         2.901     49.1      171.51       2.95      3.92       
+ss      -25        0.061     11.4      0.33         0.01      0.49       
+ss      -20        0.513     66.1      3.98         0.32      0.76       
+ss      -15        1.077     78.2      14.82        0.71      1.36       
+ss      -12.5      1.470     80.8      26.74        1.17      2.01       
+ss      -10        1.943     79.0      47.79        1.77      2.71       
+ss      -5         2.841     51.9      155.39       2.89      3.90       
+ff      -25        0.220     33.7      1.43         0.09      0.46       
+ff      -20        0.480     43.8      5.25         0.27      0.64       
+ff      -15        0.940     53.0      16.68        0.69      1.22       
+ff      -12.5      1.364     65.6      28.38        1.18      1.88       
+ff      -10        1.859     68.8      50.20        1.78      2.59       
+ff      -5         2.836     46.4      173.15       2.89      3.79       
+======  =========  ========  ========  ===========  ========  ===========
+
+Above -10 dBm the rail of the bare core passes the clamp's knee, so those
+rows describe the core alone. G2, the PMOS gate of the dual-mode feedback,
+moves from near VSS at -25 dBm toward VDD as the input rises, which is the
+feedback's change of mode. The plot shows the sweep at the three corners
+with the fitted model's curve beside it.
+
+.. image:: plots/pce_sweep.png
 
 Over ten mismatch samples at -15 dBm the PCE spreads 68.2 to 69.8 % at tt
-and 77.7 to 78.4 % at ss (the bench records, section 10). The level of G2,
-the PMOS gate of the dual-mode feedback, is 0.10 V at -25 dBm, 0.73 V at
--15 dBm and 1.33 V at -12 dBm at tt, so it moves toward VDD as the input
-rises. At -20 and -22 dBm at ss and ff a plain FX bridge of the same bridge
-devices does better, by 7 to 18 points; from -15 dBm up the dual-mode core
-is far ahead.
+and 77.7 to 78.4 % at ss (the bench records, section 10). At -20 and
+-22 dBm at ss and ff a plain FX bridge of the same bridge devices does
+better, by 7 to 18 points; from -15 dBm up the dual-mode core is far ahead.
+
+4.2 Sensitivity and dynamic range
+---------------------------------
+
+The sensitivity is the available power at which the rail reaches 1.0 V
+across 100 kOhm, and the dynamic range the span of power delivered to the
+pins over which PCE is at least 0.8 of its peak, as the reference paper
+defines it (section III, equation 9). Both are read from the sweep by
+linear interpolation in dB, and the model's from its own sweep at the same
+corner (section 6).
+
+======  =================  ==================  ==================  ==============
+Corner  Sensitivity (dBm)  DR, sweep (dB)      DR, model (dB)      Peak PCE (%)
+======  =================  ==================  ==================  ==============
+tt      -15.48             17.18               16.94               75.2
+ss      -15.66             13.88               12.59               80.8
+ff      -14.65             8.01                8.04                68.8
+======  =================  ==================  ==================  ==============
+
+4.3 PCE against load
+--------------------
+
+The pce bench at -15 dBm and tt with other loads on VDD gave the figures
+below, behind the network tuned for 100 kOhm (``make loads``, the bench
+records, section 15).
+
+==============  ========  ========  ===========
+Load (kOhm)     VDD (V)   PCE (%)   Pins (uW)
+==============  ========  ========  ===========
+30              0.578     64.6      17.26
+50              0.788     71.8      17.31
+100             1.054     69.2      16.06
+200             1.274     59.6      13.61
+==============  ========  ========  ===========
+
+.. image:: plots/pce_load.png
+
+4.4 Drawn core
+--------------
 
 The drawn core, below, covers 73.85 um by 78.55 um, 5800.5 um2, against the
 6.48e3 um2 of the reference paper's core. Its extraction adds 169.9 fF of
@@ -106,6 +160,9 @@ wiring capacitance in all; the differential input capacitance stays near
 70 fF against the 0.4 pF budget.
 
 .. image:: plots/rectifier_core.png
+
+4.5 Rail and housekeeping
+-------------------------
 
 The rail and housekeeping figures are listed below.
 
@@ -186,22 +243,148 @@ nodes by wrdata, run through ``signoff sim`` on the tree of commit 24bbab6
 and drawn by ``scripts/plot_wake.py`` (the bench records, section 8). It was
 not run by CI.
 
-6. Limits of use
+5.1 Weak RF
+-----------
+
+Near sensitivity the loaded rail falls below power-good's falling threshold
+once the switch closes, so the sequencer's load test fails and reset stays
+asserted while the switch cycles. The wake bench at -12 and -14 dBm for
+40 us (``make weak_rf``, the bench records, section 16) gave the counts
+below.
+
+======  =========  ==========  ============  =================  ===================
+Corner  Pin (dBm)  Releases    Reassertions  Switch closures    First release (us)
+======  =========  ==========  ============  =================  ===================
+tt      -12        1           0             1                  5.25
+tt      -14        6           5             6                  6.25
+ss      -12        1           0             1                  5.75
+ss      -14        5           5             6                  6.75
+======  =========  ==========  ============  =================  ===================
+
+At -12 dBm reset is released once and held. At -14 dBm it chatters: the
+four-cycle load test ends 1 us after the switch closes, while the loaded
+rail is still above the falling threshold, reset is released, and power-good
+drops some 5 us later, so the MCU sees a release about every 7 us. A
+release rule that outlasts the rail's droop is not built, and the case is
+listed as open (the design failures, section 5.4). Between the two levels
+the band in which reset chatters is not pinned down by transistor runs. In
+the model's logic bench at -15.5 dBm and tt the load test fails and the
+switch cycles with reset held, as the plan intended.
+
+5.2 Drop-out
+------------
+
+With RF switched off at 7 us, after release at -10 dBm, the rail falls on
+the storage capacitor into the MCU's 100 kOhm until power-good drops, which
+asserts reset and opens the switch at once (``make dropout``, the bench
+records, section 17). The rail falls at 0.36 to 0.48 V/us, faster than the
+0.3 V/us of the detector's delay budget, and reset is asserted while VMCU
+is still above 1.13 V at every corner, so the MCU is held in reset while its
+supply is valid. SW_ON opened with RST_N at every corner.
+
+======  ====================  ======================  ======================
+Corner  RF off to RST_N (us)  VDD at RST_N fall (V)   VMCU at RST_N fall (V)
+======  ====================  ======================  ======================
+tt      1.18                  1.157                   1.155
+ss      1.53                  1.145                   1.143
+ff      0.85                  1.137                   1.136
+======  ====================  ======================  ======================
+
+6. Real-number model
+====================
+
+``model/galux_rnm.sv`` models the macro in SystemVerilog real numbers for
+system and logic simulation. The rectifier is a source whose parameters
+depend on the differential pin amplitude A. At a rail V its forward current
+is (A - Vth - V)/Rs, at least zero, of which the reverse leakage Ileak flows
+back, and the pins draw kappa*A times the forward current at the
+fundamental, with the input capacitance Cin beside it. The matching network
+is solved as a linear two-port at 433 MHz with the coils' Q of 40, the
+storage and MCU capacitors are integrated in time, and the clamp (knee and
+slope), detector (two thresholds) and switch (on-resistance) are threshold
+and resistance models.
+
+The model bench fits every parameter at each corner from transistor runs and
+writes them to a file, which the model reads through ``+params=``. The core,
+as the extraction of the drawn layout, is driven at ten amplitudes from 0.4
+to 3.7 V, each into 100 kOhm and 50 kOhm. The clamp, detector and switch are
+run as their schematics at DC and on slow ramps, and their idle currents at
+1.5 V scale with the rail in the model; the sequencer's own current, about
+0.1 uA, is left out. ``make model CORNER=tt`` repeats the fit at one corner.
+
+The fitted parameters at 1.25 V of amplitude and the block levels are
+listed below, from the runs of the bench records, section 13.
+
+=====================================  ==============  ==============  ==============
+Parameter                              tt              ss              ff
+=====================================  ==============  ==============  ==============
+Effective threshold Vth (V)            0.104           0.074           0.114
+Series resistance Rs (kOhm)            8.46            11.79           7.42
+Reverse leakage Ileak (uA)             4.40            2.00            9.01
+kappa                                  0.834           0.888           0.763
+Input capacitance Cin (fF)             69.9            73.5            66.7
+Clamp knee (V)                         1.706           1.765           1.602
+Clamp slope (Ohm)                      681             651             771
+Power-good rising, falling (V)         1.276, 1.194    1.283, 1.199    1.242, 1.162
+Switch on-resistance (Ohm)             129             143             117
+=====================================  ==============  ==============  ==============
+
+The clamp's knee and slope are a straight line through its current from 20
+to 250 uA, and the detector's thresholds are read on 0.01 V/us ramps, so
+they differ from the datasheet's figures above, which include the
+comparator's delay on 0.3 V/us ramps and 3 sigma of mismatch.
+
+The model is compared with the transistors on the rail at -15 dBm into
+100 kOhm, a point that is never a fit input. The figures below are from the
+same runs.
+
+======  ===================  ======================  ===========  ============  ==============
+Corner  Model at -15 dBm     Transistors             Error (%)    DR (dB)       Peak PCE (%)
+======  ===================  ======================  ===========  ============  ==============
+tt      1.0564 V, 69.2 %     1.0538 V, 69.2 %        0.25         16.95         75.1
+ss      1.0834 V, 78.3 %     1.0762 V, 78.2 %        0.67         12.59         80.4
+ff      0.9405 V, 53.3 %     0.9402 V, 53.0 %        0.03         8.03          68.3
+======  ===================  ======================  ===========  ============  ==============
+
+The model's dynamic range is read only over the points of its sweep whose
+pin amplitude lies between the fitted knots, -28 to -5 dBm available at tt
+and ss and -26.5 to -5 dBm at ff. Below the first knot the model holds it,
+so it does not predict the low-power roll-off there. The model has no noise,
+no harmonics at the pins and no temperature of its own: each corner has its
+own file. The logic bench uses the typical file, ``model/galux_tt.params``,
+which ``make model CORNER=tt`` writes.
+
+7. Limits of use
 ================
 
 The rectifier's gate oxides see more than the design budget of 2.0 V from
--12 dBm up: at -12 dBm 2.15 V at tt, 2.16 V at ss and 2.03 V at ff, and at
-the -10 dBm wake level 2.71 V at tt and ss and 2.59 V at ff, with 1.34 V at
--15 dBm (pce bench, extracted core, the bench records, section 9). At 0 dBm
-the clamp bench reads 3.30 V at tt, 3.40 V at ss and 3.11 V at ff, and
-3.26 V at ss, 70 C with low passives (crossing record). Three recorded
-attempts did not bring the -10 dBm point within 2.0 V, because the rail
-itself reaches 1.86 to 1.95 V there (the design failures, section 1.10).
-The highest input power that keeps every oxide within 2.0 V lies between
--15 and -12 dBm at every corner; it is not yet pinned down, which waits for
-the input power sweep. This is an open item of the design.
+about -12.5 dBm up. The highest available input power at which every oxide
+of the core stays within 2.0 V, read from the sweep (section 4.1) by linear
+interpolation, is listed below, with the oxide reading at -10 dBm, the wake
+level, and at 0 dBm with the clamp in place (clamp bench).
+
+======  ======================  ==================  ==================
+Corner  Highest safe Pin (dBm)  Oxide at -10 dBm    Oxide at 0 dBm,
+                                (V)                 clamped (V)
+======  ======================  ==================  ==================
+tt      -12.5                   2.71                3.30              
+ss      -12.5                   2.71                3.40              
+ff      -12.1                   2.59                3.11              
+======  ======================  ==================  ==================
+
+Above that power the core works, with the rows of the specification met,
+but its oxides are stressed beyond the budget. Three recorded attempts did
+not bring the -10 dBm point within 2.0 V, because the rail itself reaches
+1.86 to 1.95 V there (the design failures, section 1.10), and the oxide row
+at 0 dBm stays open. At 0 dBm the clamp bench also reads 3.26 V at ss, 70 C
+with low passives (crossing record).
 
 At ff and 70 C the clamp's knee falls to 1.758 V at 0.25 mA (clampac bench),
 which is the top of the rail there. With the rail held at 1.8 V, the top of
 its range, the clamp already conducts: 45.5 uA at ss and 0 C (idle bench,
 crossing record).
+
+The sequencer's flow times it at the kit's slowest Liberty, 1.28 V at ss and
+-40 C, with 139.9 ns of setup slack in its 250 ns period. The kit has no
+Liberty between 1.0 and 1.28 V, so the sequencer is not timed at the bottom
+of the rail range, where power-good may still be high.

@@ -256,13 +256,15 @@ runs named are in the bench records.
    * - DR-20
      - A weaker nested rectifier may leave the model's dynamic range above
        6 dB. Run at tt: D7 and D8 made low-threshold gave 9.6 dB, the
-       nested rectifiers returned to VSS 8.7 dB, against 17.0 dB clean.
+       nested rectifiers returned to VSS 8.5 dB, against 16.9 dB clean.
      - fault not caught
-     - The fault kept is the miswiring to VSS. It gives 8.7 dB at tt and
-       8.1 dB at ss, and 0.9 dB at ff, where reverse leakage is highest,
-       against 8.0 dB clean at ff, so the row fails at ff.
-     - The dynamic_range fault in CI; both figures at every corner in the
-       bench records.
+     - Nine single slips of the nested rectifier and its coupling were run.
+       The one kept, D7 and D8 with their n-wells on their own RF pins,
+       comes nearest: 6.5 dB at tt, 6.0 dB at ss and 7.7 dB at ff. No slip
+       brought the row under 6 dB, so the fault stays in CI as a listed
+       miss, and the design was not changed to catch it.
+     - The nested_well fault in CI, listed in signoff/pending; every
+       candidate in the bench records.
    * - DR-21
      - The model bench at 12 minutes a corner, its fault rerun and the flow
        add about 6,100 CPU-s to CI; the logic bench finds no fit in a fresh

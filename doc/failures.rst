@@ -311,6 +311,21 @@ are undefined at that supply. A small block of low-threshold devices
 (reset_hold) clamps RST_N while PG is low and holds it below 0.001 of the
 rail on the same rise.
 
+5.4 Reset chatter near sensitivity
+----------------------------------
+
+The weak-RF runs of the whole macro found that at -14 dBm, tt and ss, reset
+is released and asserted again five times in 40 us. When the switch closes,
+VMCU takes its share of the storage charge and the 100 kOhm load then draws
+more than the rectifier gives, so the rail falls at about 0.06 V/us. The
+four-cycle load test ends 1 us after closing, while the rail is still above
+power-good's falling threshold, and reset is released; power-good drops some
+5 us later and the sequence starts again. At -12 dBm the rail holds and
+reset is released once. In the model's logic bench at -15.5 dBm the load
+test fails and the switch cycles with reset held. A release that waits for the rail
+to settle under load, or a longer load test, would remove it; neither is
+built, and the case is listed as open.
+
 6. Real-number model
 ====================
 

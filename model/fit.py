@@ -27,6 +27,7 @@ BLOCK_FIGURES = ("clamp_idle_ua", "pg_rise_v", "pg_fall_v", "detect_idle_ua", "s
 KNOT_FIELDS = ("amplitude_v", "vth_v", "rs_ohm", "leak_a", "kappa", "cin_f")
 DRIFT_LIMIT_PCT = 0.5
 CONDITIONED = 0.05
+DR_FRACTION = 0.8
 
 
 class FitError(Exception):
@@ -195,9 +196,10 @@ def rail(knots, amplitude, rload):
 def dynamic_range(powers_dbm, pce):
     """Span of power over which PCE is at least 0.8 of its peak.
 
-    Returns (dr_db, peak, low_dbm, high_dbm, bounded), with the crossings
-    interpolated linearly in dB. bounded says that PCE still stood above 0.8
-    of its peak at an end of the sweep, so the span is a lower bound.
+    Returns (dr_db, peak, low_dbm, high_dbm, low_open, high_open), with the
+    crossings interpolated linearly in dB. An open end is one where PCE still
+    stood above 0.8 of its peak at the end of the sweep, so the span is a
+    lower bound.
     """
     if len(powers_dbm) != len(pce) or len(pce) < 3:
         raise FitError("the sweep needs at least three points, one PCE each")
@@ -211,21 +213,21 @@ def dynamic_range(powers_dbm, pce):
     peak = max(values)
     if peak <= 0:
         raise FitError("the sweep has no positive PCE")
-    level = 0.8 * peak
+    level = DR_FRACTION * peak
     top = values.index(peak)
-    low, bounded = powers[0], values[0] >= level
+    low, low_open = powers[0], True
     for index in range(top, 0, -1):
         if values[index - 1] < level:
             share = (level - values[index - 1]) / (values[index] - values[index - 1])
-            low = powers[index - 1] + share * (powers[index] - powers[index - 1])
+            low, low_open = powers[index - 1] + share * (powers[index] - powers[index - 1]), False
             break
-    high, high_bounded = powers[-1], values[-1] >= level
+    high, high_open = powers[-1], True
     for index in range(top, len(values) - 1):
         if values[index + 1] < level:
             share = (values[index] - level) / (values[index] - values[index + 1])
-            high = powers[index] + share * (powers[index + 1] - powers[index])
+            high, high_open = powers[index] + share * (powers[index + 1] - powers[index]), False
             break
-    return high - low, peak, low, high, bounded or high_bounded
+    return high - low, peak, low, high, low_open, high_open
 
 
 # ------------------------------------------------------------------------------

@@ -211,6 +211,7 @@ module galux_rnm #(
             else       amplitude = 0.0;
             i_rect  = (amplitude > 0.0) ? forward_current(amplitude, vdd) - leak : 0.0;
             i_clamp = (vdd > clamp_knee) ? (vdd - clamp_knee) / clamp_ohm : 0.0;
+            // Idle currents were measured at 1.5 V and scale with the rail
             if (vdd > 0.0) i_clamp += (clamp_idle + detect_idle) * vdd / 1.5;
             g_switch = sw_on ? 1.0 / switch_ohm : 0.0;
             a11 = C_STORE / dt + g_switch;

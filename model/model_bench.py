@@ -246,7 +246,7 @@ def main():
         inside = [row for row in rows if row["in_range"] and not math.isnan(row["pins_dbm"])]
         if len(inside) < 3:
             raise BenchError(f"only {len(inside)} sweep points lie between the end knots")
-        dr_db, peak, low, high, bounded = fit.dynamic_range([row["pins_dbm"] for row in inside],
+        dr_db, peak, low, high, low_open, high_open = fit.dynamic_range([row["pins_dbm"] for row in inside],
                                                             [row["pce_pct"] for row in inside])
         model_point = sweep(folder / "check_model", parameters, CHECK_DBM)[0]
         vout_transistors, pce_transistors = check_run(folder / "check", header, netlist)
@@ -266,7 +266,7 @@ def main():
     print(f"Model sweep {inside[0]['pin_dbm']} to {inside[-1]['pin_dbm']} dBm available, between the end "
           f"knots: PCE at least 0.8 of its "
           f"{peak:.1f} % peak from {low:.2f} to {high:.2f} dBm at the pins"
-          + (", still above at an end of the sweep, so the range is a lower bound" if bounded else ""))
+          + (", still above at an end of the sweep, so the range is a lower bound" if low_open or high_open else ""))
     if dark:
         print(f"The model conducts no power at {len(dark)} sweep points, from {min(dark)} to {max(dark)} dBm, "
               "which take no part in the figures")

@@ -9,25 +9,48 @@
 Every run of a plan is listed, failures too: a run that printed an Error line
 or no figure at all is written down as such. signoff's own row table of each
 step is copied in as printed.
+
+With --reuse a step whose folder already holds a finished signoff run (its
+spec/table.md) is read and not run again, so a record can be written from
+runs started by hand with the same command. A folder without that file stops
+the script, since it may be a run still going.
 """
 
 import argparse
+import math
 import pathlib
 import re
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)(?:\s|$)")
+sys.path.insert(0, str(ROOT / "scripts"))
+import sweep_read  # noqa: E402
+from sweep_read import SweepError  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import model_bench  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Plans
 # ------------------------------------------------------------------------------
 # Each step: bench, corners, --at settings, samples (None keeps the rows' own),
-# and the figures to tabulate.
+# and the figures to tabulate. A plan may rerun drifting pce points with more
+# settling cycles (settle) and add a summary of its own.
 CROSSING_RAIL = "ss_hot,ff_cold"
 CROSSING_SUPPLY = "ss_hot,ff_cold,ff_hot_low,ss_cold_high"
 IDLE_FIGURES = ["current_ua", "pgood_ua", "clamp_ua", "seq_ua", "released_frac"]
+PCE_FIGURES = ["vout_v", "pce_pct", "pin_uw", "g2_v", "oxide_max_v", "cin_ff", "drift_pct"]
+SWEEP_POWERS = "pin_dbm=" + ",".join(f"{-25 + 2.5 * index:g}" for index in range(11))
+LOADS = "rload=30e3,50e3,100e3,200e3"
+SETTLE_CYCLES = [12000, 24000]
+WEAK_FIGURES = ["releases", "reassertions", "switch_closes", "switch_opens", "pg_rises", "pg_falls",
+                "first_pg_us", "first_close_us", "first_release_us", "vdd_avg_v", "vdd_min_v", "vdd_max_v",
+                "vmcu_avg_v", "sw_duty", "rst_duty"]
+DROPOUT_FIGURES = ["releases_before_off", "vdd_at_rf_off_v", "vdd_at_reset_v", "off_to_reset_us",
+                   "switch_opened", "off_to_open_us", "off_to_pg_fall_us", "vdd_at_pg_fall_v",
+                   "vmcu_at_reset_v", "fall_v_per_us"]
 PLANS = {
     "crossings": {
         "config": "benches/crossings.toml",
@@ -65,6 +88,67 @@ PLANS = {
              ["vout_v", "pce_pct", "pin_uw", "g2_v", "drift_pct"]),
         ],
     },
+    "sweep": {
+        "config": "benches/records.toml",
+        "title": "PCE Sweep of the Rectifier Core",
+        "about": (
+            "The pce bench from -25 to 0 dBm of available power in 2.5 dB steps at tt, ss and ff, "
+            "with 100 kOhm and 10 pF on VDD behind the matching network of benches/match.spice. "
+            "pin_dbm is the available power of the 50 Ohm source and pin_uw the power delivered "
+            "to the core's pins, on which pce_pct is taken. The bench holds the core alone, without "
+            "the shunt clamp, so from about -10 dBm up VDD rises past the clamp's 1.95 V and the "
+            "figures there, oxide_max_v among them, are those of an unclamped core."),
+        "settle": SETTLE_CYCLES,
+        "summary": "sweep",
+        "steps": [
+            ("pce", "tt", [SWEEP_POWERS], None, PCE_FIGURES),
+            ("pce", "ss", [SWEEP_POWERS], None, PCE_FIGURES),
+            ("pce", "ff", [SWEEP_POWERS], None, PCE_FIGURES),
+        ],
+    },
+    "loads": {
+        "config": "benches/records.toml",
+        "title": "PCE of the Rectifier Core against Load",
+        "about": (
+            "The pce bench at -15 dBm of available power, tt, with 30, 50, 100 and 200 kOhm on VDD "
+            "beside the bench's 10 pF. The matching network is the one tuned for 100 kOhm and is "
+            "not retuned per load."),
+        "settle": SETTLE_CYCLES,
+        "summary": "loads",
+        "steps": [
+            ("pce", "tt", ["pin_dbm=-15", LOADS], None, PCE_FIGURES),
+        ],
+    },
+    "weak_rf": {
+        "config": "benches/records.toml",
+        "title": "Weak-RF Runs of the Macro",
+        "about": (
+            "The wake bench (47 pF storage, 100 kOhm and 9.4 pF behind the load switch, 4 MHz clock, "
+            "PD low, every node at 0 V at RF onset) at -12 and -14 dBm of available power for 40 us, "
+            "at tt and ss, in benches/weak_rf.spice. A level is high above half of VDD and counts only "
+            "once VDD exceeds 0.5 V. Releases and reassertions are the rising and falling edges of "
+            "RST_N, switch closures and openings those of the sequencer's SW_ON (xdut.sw_on). "
+            "The averages, minimum, maximum and duty figures are taken over the second half of the run. "
+            "The deck does not include benches/wake_measure.spice, whose release time is a meas that "
+            "voids a run that never releases and whose VMCU window sits at 9 to 10 us."),
+        "summary": "weak_rf",
+        "steps": [
+            ("weak_rf", "tt,ss", ["pin_dbm=-12,-14"], None, WEAK_FIGURES),
+        ],
+    },
+    "dropout": {
+        "config": "benches/records.toml",
+        "title": "Drop-out Runs of the Macro",
+        "about": (
+            "The wake bench at -10 dBm of available power with the RF switched off at 7 us, after "
+            "reset release, in benches/dropout.spice. The source's envelope falls linearly to zero "
+            "over 20 ns (about nine RF cycles) from 7 us, and the run ends at 12 us. RST_N, PGOOD and "
+            "SW_ON fall where they cross half of VDD, and the times are counted from 7 us."),
+        "summary": "dropout",
+        "steps": [
+            ("dropout", "tt,ss,ff", [], None, DROPOUT_FIGURES),
+        ],
+    },
 }
 
 
@@ -79,36 +163,103 @@ def netlists():
     return "Every block is simulated as its schematic."
 
 
-def run_step(config, bench, corners, settings, samples, folder, cores):
+def tree():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+# The files that make a run's circuit, compared when a record's steps were run
+# on different commits
+CIRCUIT = ["cells", "layout", "rtl", "scripts/cell_netlist.py", "scripts/synth_sequencer.tcl",
+           "benches/rf_drive.spice", "benches/match.spice", "benches/oxide_pairs.spice",
+           "benches/pce.spice", "benches/wake.spice"]
+
+
+def same_circuit(trees):
+    commits = sorted({found.group(1) for made in trees for found in [re.search(r"commit (\w+)", made)] if found})
+    if len(commits) < 2:
+        return ""
+    listed = ", ".join(commits)
+    names = set()
+    for commit in commits[1:]:
+        changed = subprocess.run(["git", "diff", "--name-only", commits[0], commit, "--"] + CIRCUIT, cwd=ROOT,
+                                 capture_output=True, text=True)
+        if changed.returncode != 0:
+            return f"The steps were run on commits {listed}, which could not be compared."
+        names.update(changed.stdout.split())
+    if not names:
+        return (f"The steps were run on commits {listed}, between which the circuit, the layout script "
+                "and the decks did not change.")
+    return f"The steps were run on commits {listed}, between which these files changed: {', '.join(sorted(names))}."
+
+
+def shown(command):
+    return " ".join(command[2:]).replace(str(ROOT) + "/", "")
+
+
+def run_step(config, bench, corners, settings, samples, folder, cores, reuse):
+    """(command as shown, signoff's output, minutes, tree) of one signoff sim call.
+
+    The command, output and tree are kept beside the folder (NAME.cmd,
+    NAME.log, NAME.commit), because signoff empties the folder on every call.
+    """
     command = ["signoff", "sim", config, bench, "--corner", corners, "-j", str(cores), "--out", str(folder)]
     for setting in settings:
         command += ["--at", setting]
     if samples is not None:
         command += ["--samples", str(samples)]
+    log = folder.parent / f"{folder.name}.log"
+    record = folder.parent / f"{folder.name}.cmd"
+    source = folder.parent / f"{folder.name}.commit"
+    table = folder / "spec" / "table.md"
+
+    if reuse and table.exists() and log.exists():
+        starts = [path.stat().st_mtime for path in (folder / "spec").glob("*/*/run.log.cmd")]
+        minutes = (table.stat().st_mtime - min(starts)) / 60 if starts else None
+        text = record.read_text().strip() if record.exists() else shown(command)
+        made = source.read_text().strip() if source.exists() else ""
+        return text, log.read_text(errors="replace"), minutes, made
+
+    # signoff empties its folder first, so a reuse never overwrites a run that
+    # may still be going.
+    if reuse and folder.exists():
+        sys.exit(f"records: {folder.relative_to(ROOT)} holds no finished run (no spec/table.md); "
+                 "wait for it, or run without --reuse")
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(shown(command) + "\n")
+    made = tree()
+    source.write_text(made + "\n")
+    start = time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return command, result
+    log.write_text(result.stdout + result.stderr)
+    return shown(command), result.stdout + result.stderr, (time.time() - start) / 60, made
 
 
 def read_runs(folder, bench):
     """{run name: (figures, first error line or '')} for every run folder of a bench."""
-    runs = {}
-    for log in sorted((folder / "spec" / bench).glob("*/run.log")):
-        figures, error = {}, ""
-        for line in log.read_text(errors="replace").splitlines():
-            found = FIGURE.match(line.strip())
-            if found:
-                figures[found.group(1)] = found.group(2)
-            elif not error and re.match(r"\s*(Error|error)\b", line):
-                error = line.strip()
-        runs[log.parent.name] = (figures, error)
-    return runs
+    return sweep_read.read_folder(folder, bench)
 
 
-def step_rst(command, result, runs, names, folder):
-    lines = [" ".join(command[2:]).replace(str(ROOT) + "/", ""), ""]
+def status_of(figures, error):
+    if error:
+        return "failed: " + error[:100]
+    if not figures:
+        return "failed: no figure printed"
+    return "ran"
+
+
+def step_rst(command, output, minutes, made, runs, names, folder):
+    lines = [command, ""]
+    if made:
+        lines += [f"It was run on the tree of {made}.", ""]
+    if minutes is not None:
+        lines += [f"The call took {minutes:.0f} minutes of wall time.", ""]
     if not runs:
         lines += ["No run folder was written. signoff printed:", "", "::", ""]
-        lines += ["   " + line for line in (result.stdout + result.stderr).splitlines()[-20:]] + [""]
+        lines += ["   " + line for line in output.splitlines()[-20:]] + [""]
         return lines
     lines += ["The figures of each run are listed below.", "", ".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - Run")
@@ -117,17 +268,11 @@ def step_rst(command, result, runs, names, folder):
     for run, (figures, error) in runs.items():
         lines.append(f"   * - ``{run}``")
         lines += [f"     - {figures.get(name, '')}" for name in names]
-        if error:
-            status = "failed: " + error[:100]
-        elif not figures:
-            status = "failed: no figure printed"
-        else:
-            status = "ran"
-        lines.append(f"     - {status}")
+        lines.append(f"     - {status_of(figures, error)}")
     lines.append("")
     if any(error or not figures for figures, error in runs.values()):
         lines += ["A run failed. The last lines that signoff printed:", "", "::", ""]
-        lines += ["   " + line for line in (result.stdout + result.stderr).splitlines()[-12:]] + [""]
+        lines += ["   " + line for line in output.splitlines()[-12:]] + [""]
     table = folder / "spec" / "table.md"
     if table.exists():
         lines += ["signoff judged the configuration's rows on these runs as follows. It judges every "
@@ -139,6 +284,211 @@ def step_rst(command, result, runs, names, folder):
 
 
 # ------------------------------------------------------------------------------
+# Drift reruns
+# ------------------------------------------------------------------------------
+def setting_values(run, names):
+    """{setting: value as in the run name} for the swept settings of a run."""
+    values = {}
+    for name in names:
+        found = re.search(rf"_{name}_([-+0-9.eE]+)(?:_|$)", run)
+        if found:
+            values[name] = found.group(1)
+    return values
+
+
+def drifting(runs):
+    return [run for run, (figures, error) in runs.items() if "drifts" in error]
+
+
+def rerun_drift(plan, index, bench, settings, runs, cores, reuse):
+    """Rerun each drifting point with more settling cycles, grouped by corner.
+
+    Returns [(command, output, minutes, runs, folder)] for the record.
+    """
+    swept = [setting.split("=")[0] for setting in settings]
+    done = []
+    pending = drifting(runs)
+    for settle in plan.get("settle", []):
+        if not pending:
+            break
+        by_corner = {}
+        for run in pending:
+            corner = run.split(f"_{swept[0]}_")[0] if swept else run
+            values = setting_values(run, swept)
+            group = by_corner.setdefault(corner, {name: [] for name in swept})
+            for name, value in values.items():
+                if value not in group[name]:
+                    group[name].append(value)
+        pending = []
+        for corner, values in sorted(by_corner.items()):
+            folder = ROOT / "build" / "records" / plan["name"] / f"{index}_{bench}_settle{settle}_{corner}"
+            at = [f"{name}={','.join(values[name])}" for name in swept] + [f"settle_cycles={settle}"]
+            points = math.prod(len(items) for items in values.values())
+            command, output, minutes, made = run_step(plan["config"], bench, corner, at, None, folder,
+                                                      max(1, min(cores, points)), reuse)
+            rerun = read_runs(folder, bench)
+            done.append((command, output, minutes, made, rerun, folder))
+            pending += drifting(rerun)
+    return done
+
+
+# ------------------------------------------------------------------------------
+# Summaries
+# ------------------------------------------------------------------------------
+def figure(figures, name):
+    try:
+        return float(figures[name])
+    except (KeyError, ValueError):
+        return None
+
+
+def sweep_summary(all_runs, reruns):
+    lines = ["Sensitivity and dynamic range", "=============================", ""]
+    lines += ["Each corner's figures are derived from the runs above by scripts/sweep_read.py. Sensitivity "
+              "is the available power at which vout first reaches 1.0 V, interpolated linearly in dB. "
+              "Dynamic range is the span of power delivered to the pins (pin_uw in dBm) over which PCE is "
+              "at least 0.8 of the corner's peak, its ends interpolated linearly in dB between points. "
+              "Where a point was rerun for drift, its rerun is used.", ""]
+    chosen = sweep_read.best_runs(all_runs)
+    corners = sorted({corner for corner, _ in chosen}, key=["tt", "ss", "ff"].index)
+    summaries, problems, rows = {}, [], []
+    for corner in corners:
+        try:
+            summary = sweep_read.summarize(sweep_read.corner_points(chosen, corner))
+        except SweepError as problem:
+            problems.append(f"At {corner} the figures could not be derived: {problem}.")
+            rows.append([corner, "failed", "", "failed", "failed", "", ""])
+            continue
+        summaries[corner] = summary
+        sensitivity = (f"{summary.sensitivity_dbm:.2f}" if summary.sensitivity_dbm is not None else "not reached")
+        low = f"{summary.dr_low_dbm:.2f}" + (" (open)" if summary.low_open else "")
+        high = f"{summary.dr_high_dbm:.2f}" + (" (open)" if summary.high_open else "")
+        dr = f"{summary.dr_db:.2f}" + (" or more" if summary.low_open or summary.high_open else "")
+        rows.append([corner, f"{summary.peak_pce_pct:.1f}", f"{summary.peak_at_dbm:g}", sensitivity, dr, low, high])
+        for note in ([summary.sensitivity_note] if summary.sensitivity_note else []) + summary.notes:
+            problems.append(f"At {corner} {note[0].lower() + note[1:] if note[1:2].islower() else note}.")
+
+    for row in rows:
+        row.append(model_range(row[0], problems))
+    lines += ["The figures of each corner are listed below (extracted core), with the dynamic range of "
+              "the real-number model fitted at the same corner by make model, from the parameter file "
+              "build/model/galux_CORNER.params, swept over the points whose pin amplitude lies between "
+              "its end knots.", ""]
+    lines += simple_table(["Corner", "Peak PCE (%)", "Peak at (dBm avail.)", "Sensitivity (dBm avail.)",
+                           "Dynamic range (dB)", "From (dBm at pins)", "To (dBm at pins)", "Model DR (dB)"],
+                          rows)
+    lines += problems + ([""] if problems else [])
+    if len(summaries) == len(corners) and summaries:
+        worst_sensitivity, worst_range = sweep_read.worst(summaries)
+        lines += [f"The worst sensitivity is at {worst_sensitivity} and the smallest dynamic range at "
+                  f"{worst_range}.", ""]
+    lines += rerun_list(reruns)
+    return lines
+
+
+def model_range(corner, problems):
+    """The model's dynamic range at a corner, as the model bench reads it."""
+    parameters = ROOT / "build" / "model" / f"galux_{corner}.params"
+    if not parameters.exists():
+        problems.append(f"At {corner} the model has no parameter file; make model CORNER={corner} writes it.")
+        return "not fitted"
+    try:
+        rows = model_bench.sweep(ROOT / "build" / "records" / "sweep" / f"model_{corner}", parameters)
+        inside = [row for row in rows if row["in_range"] and not math.isnan(row["pins_dbm"])]
+        dr_db, _, _, _, low_open, high_open = fit.dynamic_range([row["pins_dbm"] for row in inside],
+                                                                [row["pce_pct"] for row in inside])
+    except (model_bench.BenchError, fit.FitError) as problem:
+        problems.append(f"At {corner} the model's sweep failed: {problem}.")
+        return "failed"
+    return f"{dr_db:.2f}" + (" or more" if low_open or high_open else "")
+
+
+def rerun_list(reruns):
+    if not reruns:
+        return ["No run was refused for drift, so no point was rerun with more settling cycles.", ""]
+    lines = ["The points below drifted by more than 0.5 % and were rerun with more settling cycles "
+             "(--at settle_cycles=N, against the deck's 6000).", ""]
+    rows = []
+    for _, _, _, _, runs, _ in reruns:
+        for run, (figures, error) in runs.items():
+            rows.append([f"``{run}``", figures.get("pce_pct", ""), figures.get("drift_pct", ""),
+                         status_of(figures, error)])
+    lines += simple_table(["Rerun", "pce_pct", "drift_pct", "Status"], rows)
+    return lines
+
+
+def loads_summary(all_runs, reruns):
+    lines = ["PCE against load", "================", ""]
+    chosen = {}
+    for run, (figures, error) in all_runs.items():
+        found = re.search(r"rload_([-+0-9.eE]+)", run)
+        if not found:
+            continue
+        settle = re.search(r"settle_cycles_(\d+)", run)
+        rank = ("pce_pct" in figures and not error, int(settle.group(1)) if settle else 0)
+        load = float(found.group(1))
+        if load not in chosen or rank > chosen[load][0]:
+            chosen[load] = (rank, run, figures, error)
+    rows = []
+    for load, (_, run, figures, error) in sorted(chosen.items()):
+        pce, vout, pins = figure(figures, "pce_pct"), figure(figures, "vout_v"), figure(figures, "pin_uw")
+        delivered = f"{10 * math.log10(pins / 1000):.2f}" if pins and pins > 0 else ""
+        rows.append([f"{load / 1e3:g}", f"{vout:.3f}" if vout is not None else "failed",
+                     f"{pce:.1f}" if pce is not None and not error else "failed", delivered,
+                     f"{vout * vout / load * 1e6:.2f}" if vout is not None else ""])
+    lines += ["The load's figures at -15 dBm, tt, are listed below (extracted core). Where a point was "
+              "rerun for drift, its rerun is used.", ""]
+    lines += simple_table(["Load (kOhm)", "VDD (V)", "PCE (%)", "At pins (dBm)", "Into load (uW)"], rows)
+    lines += rerun_list(reruns)
+    return lines
+
+
+def weak_rf_summary(all_runs, reruns):
+    lines = ["Releases and chatter", "====================", ""]
+    lines += ["Reset is released when RST_N rises at least once, and it chatters when it is asserted again "
+              "after a release. Each run is judged below.", ""]
+    rows = []
+    for run, (figures, error) in all_runs.items():
+        releases, again = figure(figures, "releases"), figure(figures, "reassertions")
+        closes = figure(figures, "switch_closes")
+        if error or releases is None or again is None or closes is None:
+            rows.append([f"``{run}``", "failed", "failed", "failed", "failed"])
+            continue
+        released = f"yes, first at {figures['first_release_us']} us" if releases > 0 else "no"
+        chatter = "yes" if again > 0 or releases > 1 else "no"
+        rows.append([f"``{run}``", released, chatter, f"{closes:g}", f"{figure(figures, 'vdd_avg_v'):.3f}"])
+    lines += simple_table(["Run", "Reset released", "Chatters", "Switch closures", "Mean VDD, 2nd half (V)"], rows)
+    return lines
+
+
+def dropout_summary(all_runs, reruns):
+    lines = ["VDD at the reset edge", "=====================", ""]
+    lines += ["The rail and the delays at the RST_N falling edge after the RF is lost are listed below.", ""]
+    rows = []
+    for run, (figures, error) in all_runs.items():
+        vdd, delay = figure(figures, "vdd_at_reset_v"), figure(figures, "off_to_reset_us")
+        opened = figure(figures, "switch_opened")
+        if error or vdd is None or delay is None or opened is None:
+            rows.append([f"``{run}``", "failed", "failed", "failed"])
+            continue
+        rows.append([f"``{run}``", f"{vdd:.3f}", f"{delay:.3f}", "yes" if opened > 0 else "no"])
+    lines += simple_table(["Run", "VDD at RST_N fall (V)", "RF off to RST_N fall (us)", "SW_ON opened"], rows)
+    return lines
+
+
+SUMMARIES = {"sweep": sweep_summary, "loads": loads_summary, "weak_rf": weak_rf_summary,
+             "dropout": dropout_summary}
+
+
+def simple_table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(item).ljust(width) for item, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(item).ljust(width) for item, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule, ""]
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main():
@@ -146,29 +496,49 @@ def main():
     parser.add_argument("plan", choices=sorted(PLANS))
     parser.add_argument("output")
     parser.add_argument("-j", "--cores", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true", help="read finished steps instead of running them")
     arguments = parser.parse_args()
-    plan = PLANS[arguments.plan]
+    plan = dict(PLANS[arguments.plan], name=arguments.plan)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    source = tree()
 
     title = f"GALUX {plan['title']}"
     body = ["=" * len(title), title, "=" * len(title), "",
             f"Generated by ``make {arguments.plan}`` (scripts/records.py) on {source}. "
             "Do not edit; run the target again.", "", plan["about"],
             netlists(), ""]
+    header = len(body) - 1
+    trees = []
     failed = 0
+    all_runs, all_reruns = {}, []
     for index, (bench, corners, settings, samples, names) in enumerate(plan["steps"], 1):
         folder = ROOT / "build" / "records" / arguments.plan / f"{index}_{bench}"
-        command, result = run_step(plan["config"], bench, corners, settings, samples, folder, arguments.cores)
+        command, output, minutes, made = run_step(plan["config"], bench, corners, settings, samples, folder,
+                                                  arguments.cores, arguments.reuse)
         runs = read_runs(folder, bench)
-        failed += sum(1 for figures, error in runs.values() if error or not figures) + (not runs)
+        reruns = rerun_drift(plan, index, bench, settings, runs, arguments.cores, arguments.reuse)
         heading = f"{index}. {bench} at {corners}"
-        body += [heading, "=" * len(heading), ""] + step_rst(command, result, runs, names, folder)
-        print(f"records: {bench} at {corners}: {len(runs)} runs", flush=True)
+        body += [heading, "=" * len(heading), ""] + step_rst(command, output, minutes, made, runs, names, folder)
+        for number, (rerun_command, rerun_output, rerun_minutes, rerun_made, rerun_runs,
+                     rerun_folder) in enumerate(reruns, 1):
+            heading = f"{index}.{number}. Drift rerun of {bench}"
+            body += [heading, "-" * len(heading), ""]
+            body += step_rst(rerun_command, rerun_output, rerun_minutes, rerun_made, rerun_runs, names,
+                             rerun_folder)
+            runs_failed = [run for run, (figures, error) in rerun_runs.items() if error or not figures]
+            failed += len(runs_failed)
+            all_runs.update(rerun_runs)
+        failed += sum(1 for figures, error in runs.values() if error or not figures) + (not runs)
+        all_runs.update(runs)
+        all_reruns += reruns
+        trees += [made] + [rerun[3] for rerun in reruns]
+        print(f"records: {bench} at {corners}: {len(runs)} runs, {len(reruns)} drift reruns", flush=True)
+
+    if same_circuit(trees):
+        body.insert(header, same_circuit(trees))
+
+    if plan.get("summary"):
+        body += SUMMARIES[plan["summary"]](all_runs, all_reruns)
 
     output = ROOT / arguments.output
     output.parent.mkdir(parents=True, exist_ok=True)

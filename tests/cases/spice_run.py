@@ -95,3 +95,20 @@ def run_cases(suite, runs, check=judge):
             failed += bool(problems)
     print(f"{suite}: {passed} passed, {failed} failed")
     return 1 if failed else 0
+
+
+def run_checks(suite, cases):
+    """Run each (name, function) and count a returned list of problems, or a
+    crash, as a failed case. Prints a line a case and the tally, and returns
+    the exit status: 1 if any case failed."""
+    passed = failed = 0
+    for name, case in cases:
+        try:
+            problems = case()
+        except Exception as problem:  # a crash is a failed case, never a pass
+            problems = [f"raised {type(problem).__name__}: {problem}"]
+        print(f"  {name}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
+        passed += not problems
+        failed += bool(problems)
+    print(f"{suite}: {passed} passed, {failed} failed")
+    return 1 if failed else 0

@@ -20,6 +20,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+from spice_run import run_checks  # noqa: E402
+
 KNOTS = [
     dict(amplitude_v=0.5, vth_v=0.20, rs_ohm=40e3, leak_a=0.3e-6, kappa=0.80, cin_f=72e-15),
     dict(amplitude_v=1.0, vth_v=0.12, rs_ohm=12e3, leak_a=1.5e-6, kappa=0.84, cin_f=70e-15),
@@ -126,18 +129,19 @@ def case_dynamic_range():
     powers = [-30 + 0.5 * step for step in range(61)]
     pce = [80 - 4 * abs(power + 15) for power in powers]
     problems = []
-    dr_db, peak, low, high, bounded = fit.dynamic_range(powers[::-1], pce[::-1])
-    if not (close(dr_db, 8.0, 1e-6) and close(low, -19, 1e-6) and close(high, -11, 1e-6) and not bounded):
-        problems.append(f"triangle: {dr_db:.4f} dB from {low} to {high}, bounded {bounded}")
+    dr_db, peak, low, high, low_open, high_open = fit.dynamic_range(powers[::-1], pce[::-1])
+    if not (close(dr_db, 8.0, 1e-6) and close(low, -19, 1e-6) and close(high, -11, 1e-6)
+            and not low_open and not high_open):
+        problems.append(f"triangle: {dr_db:.4f} dB from {low} to {high}, open {low_open} {high_open}")
     # Unequal slopes, then mirrored: 2 dB below the peak and 6 dB above
     steep = [80 - (8 * (-15 - power) if power < -15 else 8 * (power + 15) / 3) for power in powers]
     for name, values in (("steep below", steep), ("steep above", steep[::-1])):
         dr_db, *_ = fit.dynamic_range(powers, values)
         if not close(dr_db, 8.0, 1e-6):
             problems.append(f"{name}: {dr_db:.4f} dB against 8")
-    dr_db, peak, low, high, bounded = fit.dynamic_range(powers[:25], pce[:25])
-    if not bounded or not close(high, -18, 1e-6):
-        problems.append(f"rising edge only: ends at {high} dBm, bounded {bounded}")
+    dr_db, peak, low, high, low_open, high_open = fit.dynamic_range(powers[:25], pce[:25])
+    if low_open or not high_open or not close(high, -18, 1e-6):
+        problems.append(f"rising edge only: ends at {high} dBm, open {low_open} {high_open}")
     return problems + expect_failure(lambda: fit.dynamic_range([-20, -20, -10], [50, 60, 55]),
                                      "a sweep with a repeated power")
 
@@ -206,7 +210,6 @@ def case_model_refuses(folder):
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    passed = failed = 0
     with tempfile.TemporaryDirectory(prefix="model_fit_") as name:
         folder = pathlib.Path(name)
         cases = [("recovers known knots", case_recovers), ("swapped loads fail", case_swapped_loads),
@@ -217,16 +220,7 @@ def main():
                  ("dynamic range", case_dynamic_range),
                  ("model steady state", lambda: case_model_steady(folder)),
                  ("model refuses a garbled file", lambda: case_model_refuses(folder))]
-        for title, case in cases:
-            try:
-                problems = case()
-            except Exception as error:  # a crash is a failed case, never a pass
-                problems = [f"crashed: {error!r}"]
-            print(f"  {title}: {'pass' if not problems else 'FAIL, ' + '; '.join(problems)}")
-            passed += not problems
-            failed += bool(problems)
-    print(f"model_fit: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+        return run_checks("model_fit", cases)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plot_pce.py                 PCE plots for the datasheet
+# ==============================================================================
+"""Plot PCE against delivered power (sweep) or against load (loads).
+
+    python3 scripts/plot_pce.py sweep doc/plots/pce_sweep.png
+    python3 scripts/plot_pce.py loads doc/plots/pce_load.png
+
+Both read the run folders that make sweep and make loads leave under
+build/records/. The sweep plot adds, for each corner that make model has
+fitted (build/model/galux_CORNER.params), the model's own sweep between its
+end knots.
+"""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import matplotlib
+import matplotlib.ticker
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import sweep_read  # noqa: E402
+from sweep_read import SweepError  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+import model_bench  # noqa: E402
+
+CORNERS = {"tt": "tt, 27 C", "ss": "ss, 0 C", "ff": "ff, 70 C"}
+
+
+def plan_runs(plan):
+    runs = {}
+    for folder in sorted((ROOT / "build" / "records" / plan).glob("*_pce*")):
+        if folder.is_dir():
+            runs.update(sweep_read.read_folder(folder, "pce"))
+    if not runs:
+        raise SweepError(f"no pce run under build/records/{plan}; run make {plan} first")
+    return runs
+
+
+def model_curve(corner):
+    """(delivered dBm, PCE %) of the model fitted at a corner, or None."""
+    parameters = ROOT / "build" / "model" / f"galux_{corner}.params"
+    if not parameters.exists():
+        return None
+    try:
+        rows = model_bench.sweep(ROOT / "build" / "records" / "sweep" / f"model_{corner}", parameters)
+    except model_bench.BenchError as problem:
+        raise SweepError(f"the model's sweep at {corner} failed: {problem}") from None
+    inside = [row for row in rows if row["in_range"] and not math.isnan(row["pins_dbm"])]
+    return [row["pins_dbm"] for row in inside], [row["pce_pct"] for row in inside]
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+def plot_sweep(image):
+    chosen = sweep_read.best_runs(plan_runs("sweep"))
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, label in CORNERS.items():
+        if not any(name == corner for name, _ in chosen):
+            continue
+        points = sweep_read.corner_points(chosen, corner)
+        line, = axes.plot([point.delivered_dbm for point in points], [point.pce_pct for point in points],
+                          marker="o", markersize=3, linewidth=1.2, label=f"{label}, transistors")
+        curve = model_curve(corner)
+        if curve:
+            axes.plot(*curve, linestyle="--", linewidth=1.0, color=line.get_color(), label=f"{label}, model")
+    axes.set_xlabel("power delivered to RFP, RFN (dBm)")
+    axes.set_ylabel("PCE at the pins (%)")
+    axes.set_title("Rectifier core into 100 kOhm, extracted layout and model", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(image)
+
+
+def plot_loads(image):
+    chosen = {}
+    for run, (figures, error) in plan_runs("loads").items():
+        found = re.search(r"rload_([-+0-9.eE]+)", run)
+        settle = re.search(r"settle_cycles_(\d+)", run)
+        if not found:
+            continue
+        rank = ("pce_pct" in figures and not error, int(settle.group(1)) if settle else 0)
+        load = float(found.group(1))
+        if load not in chosen or rank > chosen[load][0]:
+            chosen[load] = (rank, run, figures, error)
+    loads, pce, vout = [], [], []
+    for load, (_, run, figures, error) in sorted(chosen.items()):
+        if error or "pce_pct" not in figures:
+            raise SweepError(f"{run} printed no pce_pct: {error or 'no figure'}")
+        loads.append(load / 1e3)
+        pce.append(sweep_read.number(figures["pce_pct"], "pce_pct"))
+        vout.append(sweep_read.number(figures["vout_v"], "vout_v"))
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.semilogx(loads, pce, marker="o", markersize=3, linewidth=1.2, label="PCE")
+    axes.set_xlabel("load on VDD (kOhm)")
+    axes.set_ylabel("PCE at the pins (%)")
+    rail = axes.twinx()
+    rail.semilogx(loads, vout, marker="s", markersize=3, linewidth=1.0, color="tab:orange", label="VDD")
+    rail.set_ylabel("VDD (V)")
+
+    # Plain load values as ticks, set after twinx, which shares the log axis
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xticks(loads, [f"{load:g}" for load in loads])
+    axes.set_title("Rectifier core at -15 dBm available, tt, extracted layout", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    lines = axes.get_lines() + rail.get_lines()
+    axes.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(image)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("plan", choices=["sweep", "loads"])
+    parser.add_argument("image", help="PNG to write")
+    arguments = parser.parse_args()
+    try:
+        if arguments.plan == "sweep":
+            plot_sweep(arguments.image)
+        else:
+            plot_loads(arguments.image)
+    except SweepError as problem:
+        sys.exit(f"plot_pce: {problem}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
