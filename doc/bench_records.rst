@@ -13,32 +13,40 @@ make targets. Each entry says what was run and on which netlist.
 2. Run times
 ============
 
-The CI run of commit 5b2989c (a fresh clone with ``shared`` beside it,
-``CI=true bash .ci/run``) took 1577 s on 8 cores and ended SIGNOFF OPEN for
+The CI run of commit 95d3b5a (a fresh clone with ``shared`` beside it,
+``CI=true bash .ci/run``) took 2902 s on 8 cores and ended SIGNOFF OPEN for
 ``signoff/galux.toml`` and SIGNOFF PASS for ``signoff/rectifier_core.toml``.
 Its log gives the time of each bench run from the run folders' file times,
 which is wall time: it exceeds the CPU time while more runs than cores share
 the machine.
 
-===================  ======  ===================
-Bench                Runs    Seconds per run
-===================  ======  ===================
-wake                 3       1255 to 1315
-clamp                3       772 to 815
-pce (galux)          10      195 to 280
-pce (core)           3       246 to 283
-pgood                90      12 to 15
-idle                 3       96 to 110
-clampac              3       under 1
-switch               3       about 1
-===================  ======  ===================
+=========================  ======  ===================
+Bench                      Runs    Seconds per run
+=========================  ======  ===================
+wake                       3       1968 to 2176
+clamp                      3       1350 to 1484
+model                      3       355 to 380
+model, circuit fault       3       333 to 356
+pce (galux)                10      213 to 325
+pce (core)                 3       304 to 329
+pgood                      90      13 to 23
+pgood, hysteresis fault    90      13 to 21
+idle                       3       149 to 185
+flow                       1       72
+logic                      1       26
+logic, logic fault         1       48
+clampac                    3       under 1
+switch                     3       about 1
+=========================  ======  ===================
 
-The wake runs hold the run back: the longest, at ff, took 1315 s. They took
-about 970 s each on commit b76a64f. Since then the core gained six poly
-bleeds, whose kit model made the pce bench 3.5 times slower (the design
-failures, section 1.8), and its extraction, and reset_hold came in; which
-of them costs the wake bench most was not measured. The planted faults took 139 s (pgood) and 4 s
-(the core's LVS).
+The wake runs hold the run back: the longest, at tt, took 2176 s, against
+1385 to 1451 s in the CI run of commit e713473 and 1255 to 1315 s in that
+of commit 5b2989c. The circuits did not change between those runs; the
+model bench, its fault's reruns and the flow share the cores with them now,
+and every ngspice run is slower with all cores loaded. The bench runs add up
+to about 19,900 s, more than 8 cores give in 30 minutes, so the 30-minute
+aim is missed and listed. The model bench ran six times, its fault's reruns
+included, for 2133 s in all.
 
 3. Start offsets of the pce bench
 =================================

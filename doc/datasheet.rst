@@ -11,13 +11,16 @@ dual-mode nested feedback charges an external storage capacitor on the rail
 VDD from differential RF. A shunt clamp limits the rail, a power-good detector
 with hysteresis watches it, and a sequencer in sky130_fd_sc_hd cells closes a
 PMOS load switch onto the MCU supply VMCU and then releases the MCU's reset.
+A SystemVerilog real-number model of the macro, fitted at each corner, comes
+with it for system and logic simulation.
 
 The rectifier core is drawn (``layout/rectifier_core.tcl``), and every figure
 of the core below comes from its extracted netlist; the other blocks are
 simulated as their schematics, the sequencer as its kit cells. Unless a
 section names another run, the figures come from the CI run of ``make test``
-on commit 5b2989c, which ran ``signoff run`` on ``signoff/galux.toml`` and on
-``signoff/rectifier_core.toml``.
+on commit 95d3b5a, which ran ``signoff run`` on ``signoff/galux.toml`` and on
+``signoff/rectifier_core.toml``; the rows that the CI run of commit 5b2989c
+also judged gave the same figures in both.
 
 2. Pins
 =======

@@ -169,7 +169,7 @@ The second reading of the plan added the cases below.
 A review of commit d901c5b ran each case below on the schematics. DR-19 to
 DR-23 come from the same review of the plan for the drawn core and the model.
 The rows and faults named in the last column ran in the CI run of commit
-5b2989c, on the extracted core where the core is in the bench; the other
+95d3b5a, on the extracted core where the core is in the bench; the other
 runs named are in the bench records.
 
 .. list-table::
@@ -258,7 +258,7 @@ runs named are in the bench records.
        6 dB. Run at tt: D7 and D8 made low-threshold gave 9.6 dB, the
        nested rectifiers returned to VSS 8.5 dB, against 16.9 dB clean.
      - fault not caught
-     - Nine single slips of the nested rectifier and its coupling were run.
+     - Eight single slips of the nested rectifier and its coupling were run.
        The one kept, D7 and D8 with their n-wells on their own RF pins,
        comes nearest: 6.5 dB at tt, 6.0 dB at ss and 7.7 dB at ff. No slip
        brought the row under 6 dB, so the fault stays in CI as a listed
@@ -272,8 +272,9 @@ runs named are in the bench records.
      - margin, blocks logic
      - The fit drives the core on one staircase of amplitudes, each phase
        settling from the last, and runs the -15 dBm point with a shorter
-       settling that its drift bound still guards: 9 to 10 minutes a run
-       with eleven runs sharing 8 cores. The logic bench reads the typical
+       settling that its drift bound still guards: 355 to 380 s a run in
+       CI. The whole CI run took 2902 s, over the 30-minute aim, which is
+       listed. The logic bench reads the typical
        parameter file that ``make model CORNER=tt`` writes and that is
        committed as generated.
      - The CI log's bench times, with the model bench's run count; the

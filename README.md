@@ -41,7 +41,7 @@ pulling the rail below the falling threshold of power-good.
 ## 2. Results
 
 The table below gives every row of the specification as the CI run of
-`make test` on commit 5b2989c measured it (a fresh clone with `shared`
+`make test` on commit 95d3b5a measured it (a fresh clone with `shared`
 beside it, `CI=true bash .ci/run`). The rectifier core is drawn, and every
 bench that holds it (pce, wake, clamp) simulates its extraction; the other
 blocks are their schematics, the sequencer its kit cells. Each figure is
@@ -66,11 +66,14 @@ of 28 devices and 4 ports, and the rail at -12 dBm met on the extraction.
 | clamp, highest rail at 0 dBm | at most 1.95 V | 1.873 V | ss | extracted core, schematic rest | met |
 | clamp_pm, clamp loop phase margin | at least 45 deg | 78.5 deg | tt | schematic | met |
 | idle, detector, clamp and sequencer at 1.5 V | at most 1.8 uA | 1.205 uA | tt | schematic, sequencer as cells | met |
-| dynamic_range | at least 6 dB | | | model | not built yet |
-| peak_pce, stretch | at least 60 % | | | model | not built yet |
-| model_match | at most 5 % | | tt, ss | model | not built yet |
-| logic_bench, logic_reset | 0 | | | Icarus | not built yet |
-| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | | | OpenROAD | not built yet |
+| dynamic_range, PCE at least 0.8 of its peak | at least 6 dB | 8.04 dB | ff | model fitted on the extracted core | met |
+| peak_pce, stretch | at least 60 % | 68.3 % | ff | model fitted on the extracted core | met |
+| model_match, model against transistors at -15 dBm | at most 5 % | 0.63 % | ss (tt, ss) | model, extracted core | met |
+| logic_bench, failed checks around the model | 0 | 0 | tt | Icarus, RTL | met |
+| logic_reset, unknown outputs after power-good falls | 0 | 0 | tt | Icarus, cell netlist | met |
+| flow_setup, worst setup slack, 5 % derate | at least 0 ns | 139.86 ns | slow and fast Liberty | OpenROAD flow | met |
+| flow_hold, worst hold slack, 5 % derate | at least 0 ns | 0.104 ns | slow and fast Liberty | OpenROAD flow | met |
+| flow_route, routing violations | 0 | 0 | | OpenROAD flow | met |
 
 The project adds rows of its own, measured in the same run.
 
@@ -85,11 +88,16 @@ The project adds rows of its own, measured in the same run.
 | wake_rst_early, highest RST_N over VDD before power-good | at most 0.3 | 0.0015 | ss | extracted core, schematic rest | met |
 
 The drawn core covers 5800.5 um2, against 6.48e3 um2 for the reference
-paper's core. Both planted faults were caught: the cut hysteresis feedback of
-the power-good detector failed pg_hyst, and a coupling capacitor strapped to
-the wrong RF pin failed LVS. The whole CI run took 1577 s on 8 cores; the
-wake runs, 1255 to 1315 s each, set its length (the bench records, section
-2, list every bench).
+paper's core. Of the four planted faults three were caught: the cut
+hysteresis feedback of the power-good detector failed pg_hyst, a coupling
+capacitor strapped to the wrong RF pin failed LVS, and a reset released
+before the switch closes failed logic_bench. The circuit fault, the nested
+diodes' n-wells on their own RF pins, narrows the model's dynamic range but
+not below 6 dB, and stands in `signoff/pending` as a miss with the other
+slips that were tried. The whole CI run took 2902 s on 8 cores, over the 30
+minutes aimed at, which is also listed; the wake runs, 1968 to 2176 s each
+with every core loaded, set its length, and the model bench ran 6 times for
+2133 s in all (the bench records, section 2, list every bench).
 
 ## 3. Use
 
