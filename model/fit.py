@@ -242,26 +242,3 @@ def write_parameters(path, corner, source, network, blocks, knots):
     lines.append("# knot: " + " ".join(KNOT_FIELDS))
     lines += ["knot " + " ".join(f"{knot[name]:.6e}" for name in KNOT_FIELDS) for knot in knots]
     path.write_text("\n".join(lines) + "\n")
-
-
-def read_parameters(path):
-    """Scalars and knots of a parameter file, refusing anything it cannot read."""
-    scalars, knots = {}, []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        try:
-            if words[0] == "corner" and len(words) == 2:
-                scalars["corner"] = words[1]
-            elif words[0] == "knot" and len(words) == 1 + len(KNOT_FIELDS):
-                knots.append(dict(zip(KNOT_FIELDS, map(float, words[1:]))))
-            elif len(words) == 2:
-                scalars[words[0]] = float(words[1])
-            else:
-                raise ValueError
-        except ValueError:
-            raise FitError(f"{path}:{number}: garbled line {line!r}") from None
-    if len(knots) < 2:
-        raise FitError(f"{path}: {len(knots)} knots, at least 2 needed")
-    return scalars, knots

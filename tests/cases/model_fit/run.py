@@ -88,7 +88,7 @@ def case_current_limited():
 def expect_failure(action, name):
     try:
         action()
-    except (fit.FitError, OSError):
+    except fit.FitError:
         return []
     return [f"{name} was accepted"]
 
@@ -110,18 +110,6 @@ def case_missing_phase():
 
 def case_drift():
     return expect_failure(lambda: fit.read_points(drive_lines(KNOTS, drift=0.8), 8), "a drifting run")
-
-
-def case_missing_file():
-    return expect_failure(lambda: fit.read_parameters(pathlib.Path("/nonexistent/galux_tt.params")),
-                          "a missing parameter file")
-
-
-def case_garbled_file(folder):
-    path = folder / "garbled.params"
-    fit.write_parameters(path, "tt", "the model fit tests", NETWORK, BLOCKS, KNOTS)
-    path.write_text(path.read_text().replace("knot 1.0", "knot one", 1))
-    return expect_failure(lambda: fit.read_parameters(path), "a garbled parameter file")
 
 
 def case_dynamic_range():
@@ -197,13 +185,23 @@ def case_model_steady(folder):
     return problems
 
 
-def case_model_refuses(folder):
-    binary = folder / "sweep.vvp"
-    result = subprocess.run(["vvp", "-n", str(binary), f"+params={folder / 'garbled.params'}", "+start=-15",
+def model_refuses(folder, parameters, name):
+    result = subprocess.run(["vvp", "-n", str(folder / "sweep.vvp"), f"+params={parameters}", "+start=-15",
                              "+stop=-15", "+step=1"], capture_output=True, text=True)
-    if "model error" not in result.stdout:
-        return ["the model read a garbled parameter file without an error"]
+    if "model error" not in result.stdout or result.returncode == 0:
+        return [f"the model read {name} without an error (exit {result.returncode})"]
     return []
+
+
+def case_model_garbled(folder):
+    path = folder / "garbled.params"
+    fit.write_parameters(path, "tt", "the model fit tests", NETWORK, BLOCKS, KNOTS)
+    path.write_text(path.read_text().replace("knot 1.0", "knot one", 1))
+    return model_refuses(folder, path, "a garbled parameter file")
+
+
+def case_model_missing(folder):
+    return model_refuses(folder, folder / "missing.params", "a missing parameter file")
 
 
 # ------------------------------------------------------------------------------
@@ -215,11 +213,11 @@ def main():
         cases = [("recovers known knots", case_recovers), ("swapped loads fail", case_swapped_loads),
                  ("current-limited knot", case_current_limited),
                  ("garbled line fails", case_garbled_line), ("missing phase fails", case_missing_phase),
-                 ("drift fails", case_drift), ("missing file fails", case_missing_file),
-                 ("garbled file fails", lambda: case_garbled_file(folder)),
+                 ("drift fails", case_drift),
                  ("dynamic range", case_dynamic_range),
                  ("model steady state", lambda: case_model_steady(folder)),
-                 ("model refuses a garbled file", lambda: case_model_refuses(folder))]
+                 ("model refuses a garbled file", lambda: case_model_garbled(folder)),
+                 ("model refuses a missing file", lambda: case_model_missing(folder))]
         return run_checks("model_fit", cases)
 
 
