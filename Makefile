@@ -20,25 +20,39 @@ ifneq ($(filter pce,$(MAKECMDGOALS)),)
   endif
 endif
 
-.PHONY: typ pce wake match sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf dropout layout pex model clean
+.PHONY: typ pce wake match sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf dropout crosscheck layout pex model clean
 
 # ------------------------------------------------------------------------------
 # Sequencer cell netlist
 # ------------------------------------------------------------------------------
-sequencer: build/sequencer.spice
+# The whole-macro decks run the same gate netlist as logic in Icarus
+# (benches/sequencer_logic.spice), compiled here with the kit's cell models.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+sequencer: build/sequencer.spice build/sequencer.vvp
 
 build/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/cell_netlist.py
 	@mkdir -p build
 	yosys -q -c scripts/synth_sequencer.tcl
 	$(PYTHON) scripts/cell_netlist.py build/sequencer.json $@
 
+build/sequencer_synth.v: build/sequencer.spice
+
+# Each kit flip-flop and latch gets 100 ps, near the cells' own clock to
+# output delay, so the outputs follow their inputs as the cells do and not at
+# the same instant.
+build/sequencer.vvp: build/sequencer_synth.v
+	printf '`timescale 1ns / 1ps\n' | cat - $< > build/sequencer_timed.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s sequencer -o $@ build/sequencer_timed.v \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-typ: build/sequencer.spice
+typ: build/sequencer.vvp
 	signoff sim $(CONFIG) wake --corner tt
 
-wake: build/sequencer.spice
+wake: build/sequencer.vvp
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
 pce:
@@ -55,10 +69,11 @@ crossings mismatch: build/sequencer.spice
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst
 
 # The core's records simulate its extraction, so the drawn core must exist.
-# weak_rf runs four 40 us wake decks at once, each about two hours.
+# A 40 us weak-RF run takes about half an hour, a transistor-sequencer wake
+# run of crosscheck about as long.
 RECORD_JOBS ?= 4
 
-weak_rf dropout: build/sequencer.spice
+weak_rf dropout crosscheck: build/sequencer.spice build/sequencer.vvp
 	$(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
 
@@ -98,7 +113,6 @@ model:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 test-measure:
 	@status=0; for script in tests/cases/*/run.sh; do bash $$script || status=1; done; exit $$status
@@ -112,7 +126,7 @@ test-rtl:
 # The core is drawn first: both configurations read its GDS. The core's own
 # run checks DRC and LVS, which the models configuration does not run. It runs
 # beside the macro's, whose wake runs are the longest, and its log follows.
-test: build/sequencer.spice
+test: build/sequencer.spice build/sequencer.vvp
 	$(MAKE) --no-print-directory test-measure test-rtl layout
 	@status=0; \
 	  signoff run signoff/rectifier_core.toml > build/rectifier_core.log 2>&1 & core=$$!; \

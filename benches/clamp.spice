@@ -10,7 +10,7 @@ GALUX rail and oxide stress at 0 dBm with the switch open
 .param t_clock  = 250n
 
 .include $ROOT/cells/galux.spice
-.include $ROOT/build/sequencer.spice
+.include $ROOT/benches/sequencer_logic.spice
 .include $ROOT/benches/rf_drive.spice
 
 * ------------------------------------------------------------------------------

@@ -15,26 +15,7 @@ meas tran rail_max_v max v(vdd)  from=0 to=6u
 meas tran vmcu_max_v max v(vmcu) from=0 to=6u
 
 * Oxide stress over the rectifier's devices, whole run
-let g1 = v(xdut.xrect.g1)
-let g2 = v(xdut.xrect.g2)
-let g3 = v(xdut.xrect.g3)
-let g4 = v(xdut.xrect.g4)
-let g5 = v(xdut.xrect.g5)
-let g6 = v(xdut.xrect.g6)
-let rp = v(rfp)
-let rn = v(rfn)
-let vr = v(vdd)
-.include $ROOT/benches/oxide_pairs.spice
-let oxide_max_v = 0
-let pair = 0
-while pair < ox_count
-  let stress = vecmax(ox_$&pair)
-  if stress > oxide_max_v
-    let oxide_max_v = stress
-  end
-  let pair = pair + 1
-end
-echo "oxide_max_v = $&oxide_max_v"
+.include $ROOT/benches/oxide_macro.spice
 
 * Settling over the last microsecond
 meas tran rail_early avg v(vdd) from=5u   to=5.5u

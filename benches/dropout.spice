@@ -13,7 +13,7 @@ GALUX drop-out, RF lost after reset release
 .param t_stop   = 12u
 
 .include $ROOT/cells/galux.spice
-.include $ROOT/build/sequencer.spice
+.include $ROOT/benches/sequencer_logic.spice
 .include $ROOT/benches/rf_drive.spice
 
 .csparam t_rf_off = {t_rf_off}

@@ -19,9 +19,9 @@ Vclamp  vdd vdd_clamp  0
 Vseq    vdd vdd_seq    0
 Vswitch vdd vdd_switch 0
 
-Xpgood  vdd_pgood 0 pg pgood_det
+Xpgood  vdd_pgood 0 pg check pgood_det
 Xclamp  vdd_clamp 0 clamp
-Xseq    clk pg pd sw_on rst_n vdd_seq 0 sequencer
+Xseq    clk pg pd sw_on rst_n check vdd_seq 0 sequencer
 Xhold   vdd_seq 0 pg rst_n reset_hold
 Xswitch vdd_switch vmcu sw_on 0 load_switch
 Rmcu    vmcu 0 100k

@@ -14,12 +14,13 @@
     logic PD      = 1'b0;
     real  vdd, vmcu;
     logic pgood;
-    wire  PG, SW_ON, RST_N;
+    wire  PG, SW_ON, RST_N, CHECK;
 
     galux_rnm model (
         .pin_dbm (pin_dbm),
         .rf_on   (rf_on),
         .sw_on   (SW_ON),
+        .check   (CHECK),
         .vdd     (vdd),
         .vmcu    (vmcu),
         .pgood   (pgood)
@@ -27,7 +28,7 @@
 
     // In the cell netlist the kit's primitives have no initial state, so every
     // flip-flop and the clock-gate latch start unknown.
-    sequencer dut (.CLK(CLK), .PG(PG), .PD(PD), .SW_ON(SW_ON), .RST_N(RST_N));
+    sequencer dut (.CLK(CLK), .PG(PG), .PD(PD), .SW_ON(SW_ON), .RST_N(RST_N), .CHECK(CHECK));
 
     // PG reaches the sequencer 100 ps after the detector, so its fall from
     // unknown at time zero is an edge that the reset sees, not a race, and

@@ -26,18 +26,19 @@ module logic_reset_tb;
 
     always @(negedge PG) armed = 1'b1;
 
-    // Both outputs half a nanosecond after every clock edge
+    // Every output half a nanosecond after every clock edge
     always @(CLK) begin
         #0.5;
         if (armed) begin
             samples = samples + 1;
-            unknown = unknown + $isunknown(SW_ON) + $isunknown(RST_N);
+            unknown = unknown + $isunknown(SW_ON) + $isunknown(RST_N) + $isunknown(CHECK);
         end
     end
 
     // Each output as it changes, so a short unknown between edges counts too
     always @(SW_ON) if (armed && $isunknown(SW_ON)) unknown = unknown + 1;
     always @(RST_N) if (armed && $isunknown(RST_N)) unknown = unknown + 1;
+    always @(CHECK) if (armed && $isunknown(CHECK)) unknown = unknown + 1;
 
     always @(posedge RST_N) if (armed) releases = releases + 1;
     always @(posedge SW_ON) if (armed) closures = closures + 1;

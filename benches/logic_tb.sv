@@ -7,8 +7,10 @@ module logic_tb;
 
     `include "logic_harness.svh"
 
-    localparam real VMCU_MIN = 1.0;
-    localparam real VMCU_OFF = 0.1;
+    localparam real VMCU_MIN  = 1.0;
+    localparam real VMCU_OFF  = 0.1;
+    localparam real CHECK_DBM = -14.0;
+    localparam real HOLD_DBM  = -13.5;
 
     // -------------------------------------------------------------------------
     // Events
@@ -23,7 +25,7 @@ module logic_tb;
     real    vmcu_at_close, vmcu_at_release, vdd_at_release, vmcu_at_reset;
     logic   reset_at_close, switch_at_release, switch_at_reset;
     logic   switch_after_pg_fall, reset_after_pg_fall;
-    integer bad_waits, closure_edges_max;
+    integer bad_waits, closure_edges_max, check_falls;
     real    closure_min, closure_max, vmcu_close_max, vmcu_max;
 
     task automatic clear_events;
@@ -34,7 +36,7 @@ module logic_tb;
         vmcu_at_close = -1.0; vmcu_at_release = -1.0; vdd_at_release = -1.0; vmcu_at_reset = -1.0;
         reset_at_close = 1'bx; switch_at_release = 1'bx; switch_at_reset = 1'bx;
         switch_after_pg_fall = 1'bx; reset_after_pg_fall = 1'bx;
-        bad_waits = 0; closure_edges_max = 0;
+        bad_waits = 0; closure_edges_max = 0; check_falls = 0;
         closure_min = 1e9; closure_max = 0.0; vmcu_close_max = 0.0; vmcu_max = 0.0;
     endtask
 
@@ -52,6 +54,7 @@ module logic_tb;
     // a sample 0.2 ns after PG falls comes before any clock edge.
     always @(negedge PG) begin
         pg_falls = pg_falls + 1;
+        if (CHECK) check_falls = check_falls + 1;
         pg_fall_at = $realtime;
         #0.2;
         switch_after_pg_fall = SW_ON;
@@ -164,8 +167,8 @@ module logic_tb;
               reset_at_close === 1'b0 && vmcu_at_close >= 0.0 && vmcu_at_close < VMCU_OFF);
 
         // Switch, then release after the load test
-        check("load test: reset released four edges after the switch closed",
-              releases == 1 && sw_rises == 1 && release_edge - sw_rise_edge == 4);
+        check("load test: reset released ten edges after the switch closed",
+              releases == 1 && sw_rises == 1 && release_edge - sw_rise_edge == 10);
         check("load test: VMCU within 50 mV of the rail at release",
               releases == 1 && vdd_at_release - vmcu_at_release < 0.05);
 
@@ -194,8 +197,8 @@ module logic_tb;
         wait_release(6000.0);
         check("power-down: switch closed on the eighth edge after PD fell",
               sw_rises == 1 && sw_rise_edge - pd_fall_edge == 8);
-        check("power-down: reset released on the twelfth edge after PD fell",
-              releases == 1 && release_edge - pd_fall_edge == 12);
+        check("power-down: reset released on the eighteenth edge after PD fell",
+              releases == 1 && release_edge - pd_fall_edge == 18);
         check("power-down: VMCU at least 1.0 V at release", releases == 1 && vmcu_at_release >= VMCU_MIN);
 
         // PD pulse of one clock cycle
@@ -214,8 +217,8 @@ module logic_tb;
               sw_falls == 1 && sw_fall_edge - reset_edge == 1);
         check("pd pulse: switch closed on the eighth edge after PD fell",
               sw_rises == 1 && sw_rise_edge - pd_fall_edge == 8);
-        check("pd pulse: reset released on the twelfth edge after PD fell",
-              releases == 1 && release_edge - pd_fall_edge == 12);
+        check("pd pulse: reset released on the eighteenth edge after PD fell",
+              releases == 1 && release_edge - pd_fall_edge == 18);
         check("pd pulse: VMCU below 1.0 V before the switch closed again",
               sw_rises == 1 && vmcu_at_close < VMCU_MIN);
         check("pd pulse: VMCU at least 1.0 V at release", releases == 1 && vmcu_at_release >= VMCU_MIN);
@@ -249,9 +252,32 @@ module logic_tb;
         check("weak rf: switch cycled at least three times", sw_rises >= 3 && sw_falls >= 3);
         check("weak rf: reset never released", releases == 0 && RST_N === 1'b0);
         check("weak rf: every closure opened by power-good loss inside the load test",
-              sw_falls == pg_falls && sw_falls >= sw_rises - 1 && closure_edges_max < 4);
+              sw_falls == pg_falls && sw_falls >= sw_rises - 1 && closure_edges_max < 10);
         check("weak rf: eight edges of power-good before every closure", bad_waits == 0);
         check("weak rf: VMCU below 0.5 V at every closure", sw_rises >= 1 && vmcu_close_max < 0.5);
+
+        // Loaded rail between the falling threshold and the check level
+        clear_events;
+        pin_dbm = CHECK_DBM;
+        wait_until($realtime + 20000.0);
+        $display("load check at %.1f dBm: %0d switch closures in 20 us, %0d of %0d power-good losses during CHECK",
+                 CHECK_DBM, sw_rises, check_falls, pg_falls);
+        check("load check: switch cycled at least twice", sw_rises >= 2 && sw_falls >= 2);
+        check("load check: reset never released", releases == 0 && RST_N === 1'b0);
+        check("load check: every power-good loss while CHECK is high", pg_falls >= 2 && check_falls == pg_falls);
+
+        // Loaded rail above the check level, from RF onset
+        rf_on = 1'b0;
+        wait_until($realtime + 10000.0);
+        align;
+        clear_events;
+        onset = $realtime;
+        pin_dbm = HOLD_DBM;
+        rf_on = 1'b1;
+        wait_until(onset + 30000.0);
+        $display("hold at %.1f dBm: %0d releases, %0d resets, VMCU %.3f V after 30 us", HOLD_DBM, releases, resets, vmcu);
+        check("hold: reset released once and held", releases == 1 && resets == 0 && RST_N === 1'b1);
+        check("hold: VMCU at least 1.0 V at release and after 30 us", vmcu_at_release >= VMCU_MIN && vmcu >= VMCU_MIN);
 
         $display("%0d checks, %0d failed", checks, failed);
         $display("failures = %0d", failed);

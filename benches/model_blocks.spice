@@ -19,8 +19,14 @@ Xclamp  rail_clamp  0  clamp
 * delay adds a few millivolts at most.
 Vdetect source_detect 0  pwl(0 0  6u 1.8  7u 1.8  10.667u 0.7  12u 1.1  57u 1.55  117u 0.95)
 Rdetect source_detect rail_detect  1k
-Xdetect rail_detect 0  pg_detect  pgood_det
+Xdetect rail_detect 0  pg_detect 0  pgood_det
 Xnext   pg_detect   0 0 rail_detect rail_detect next_detect sky130_fd_sc_hd__inv_1
+
+* The same with CHK held at the rail, whose falling threshold is the check level
+Vcheck  source_check  0  pwl(0 0  6u 1.8  7u 1.8  10.667u 0.7  12u 1.1  57u 1.55  117u 0.95)
+Rcheck  source_check  rail_check  1k
+Xcheck  rail_check  0  pg_check rail_check  pgood_det
+Xnextc  pg_check    0 0 rail_check rail_check next_check sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
 * Switch, closed, 18 uA load
@@ -32,7 +38,9 @@ Iload   vmcu  0  18u
 
 .control
 * Clamp knee and slope between 20 and 250 uA
-dc Vclamp 1.0 2.1 0.005
+* The sweep runs to 3 V, well past the rail's range, so that a clamp whose
+* knee has moved high is still fitted and its rail reported, not refused.
+dc Vclamp 1.0 3.0 0.005
 let clamp_ua = -1e6*i(Vclamp)
 let rail     = v(rail_clamp)
 let count    = length(rail)
@@ -57,10 +65,14 @@ meas tran rise_time when pg_rel=0 rise=1 from=12u
 meas tran fall_time when pg_rel=0 fall=1 from=57u
 meas tran pg_rise_v find v(rail_detect) at=rise_time
 meas tran pg_fall_v find v(rail_detect) at=fall_time
+let check_rel = v(pg_check) - 0.5*v(rail_check)
+meas tran check_time when check_rel=0 fall=1 from=57u
+meas tran pg_check_v find v(rail_check) at=check_time
 meas tran detect_idle_ua avg i(Vdetect) from=50u to=55u
 let detect_idle_ua = -1e6*detect_idle_ua
 echo "block_figure pg_rise_v $&pg_rise_v"
 echo "block_figure pg_fall_v $&pg_fall_v"
+echo "block_figure pg_check_v $&pg_check_v"
 echo "block_figure detect_idle_ua $&detect_idle_ua"
 
 * Switch on-resistance at 1.5 V and 18 uA

@@ -14,29 +14,36 @@ GALUX rectifier core efficiency at 433 MHz into 100 kOhm
 * ------------------------------------------------------------------------------
 * Start values
 * ------------------------------------------------------------------------------
-* VDD starts where 30 % of the available power would hold it across the load,
-* and the gate nodes at the levels that their bleed resistors give at low power.
-* Neither depends on the corner. start_shift moves every start at once.
+* Cubics in pin_dbm, fitted to steady states of this bench into 100 kOhm from
+* -25 to 0 dBm: ln(VDD) midway between the corners, the mean of G1 and G3 at
+* tt (never above VDD), and the mean of G2 and G4 at tt as a share of VDD.
+* Every corner's rail lies within 15 % of the fit, except at ss below -20 dBm.
+* Outside the fitted range the end values hold, and VDD scales with the root
+* of rload. start_shift moves every start at once.
 .param start_shift = 0
 .param pin_level   = {pin_dbm}
-.param pavail      = {1e-3*pwr(10, pin_level/10)}
-.param vdd_est     = {sqrt(0.3*pavail*rload)}
+.param pin_fit     = {max(-25, min(0, pin_level))}
+.param vdd_est     = {sqrt(rload/1e5)*exp(1.343 + pin_fit*(4.185e-2 + pin_fit*(-3.191e-3 - 1.360e-5*pin_fit)))}
+.param gn_est      = {min(vdd_est, 0.2134 + pin_fit*(4.311e-2 + pin_fit*(4.555e-3 + 1.076e-4*pin_fit)))}
+.param gp_est      = {vdd_est*(0.9735 + pin_fit*(-3.235e-2 + pin_fit*(-5.146e-3 - 1.230e-4*pin_fit)))}
 .param vdd_start   = {vdd_est + start_shift}
-.param gn_start    = {vdd_est + start_shift}
-.param gp_start    = {vdd_est/2 + start_shift}
+.param gn_start    = {gn_est + start_shift}
+.param gp_start    = {gp_est + start_shift}
 .param gw_start    = {start_shift}
 
-* Settling time and measuring windows, each a whole number of RF cycles
-.param settle_cycles = 6000
+* Settling time and measuring window, each a whole number of RF cycles
+.param settle_cycles = 2000
 .param window_cycles = 866
 .param tsettle   = {settle_cycles/f0}
 .param twindow   = {window_cycles/f0}
-.param tstop     = {tsettle + 2*twindow}
+.param tstop     = {tsettle + twindow}
+.param tsave     = {max(0, tsettle - 1/f0)}
 .param step_max  = {1/(60*f0)}
 
 .csparam tsettle   = {tsettle}
 .csparam twindow   = {twindow}
 .csparam tstop     = {tstop}
+.csparam tsave     = {tsave}
 .csparam step_max  = {step_max}
 .csparam rcoil     = {rcoil}
 .csparam rload     = {rload}
@@ -69,32 +76,36 @@ Rload    VDD 0 {rload}
 * ------------------------------------------------------------------------------
 * Settling run
 * ------------------------------------------------------------------------------
-* Every gate node has a bleed resistor, so the slowest mode settles within a
-* few microseconds at any power. The windows' node means are printed, so a run
-* that has not settled shows.
+* Every gate node has a bleed resistor, so the slowest mode decays with a time
+* constant of at most about 500 RF cycles. The gate means and their movement
+* over the window are printed, so a run that has not settled shows. Storing
+* starts one RF cycle ahead of the window, so that no measure begins before the
+* first stored point.
 .control
-tran $&step_max $&tstop 0 $&step_max
-let tb = tsettle
-let tc = tsettle + twindow
-let td = tstop
+tran $&step_max $&tstop $&tsave $&step_max
+let tc   = tsettle
+let td   = tstop
+let tmid = 0.5*(tc + td)
 let node_n = 0.5*(v(xcore.g1) + v(xcore.g3))
 let node_p = 0.5*(v(xcore.g2) + v(xcore.g4))
 let node_w = 0.5*(v(xcore.g5) + v(xcore.g6))
-meas tran gn_b avg node_n from=$&tb to=$&tc
-meas tran gn_c avg node_n from=$&tc to=$&td
-meas tran gp_b avg node_p from=$&tb to=$&tc
-meas tran gp_c avg node_p from=$&tc to=$&td
-meas tran gw_b avg node_w from=$&tb to=$&tc
-meas tran gw_c avg node_w from=$&tc to=$&td
-let move_gn = 1e3*(gn_c - gn_b)
-let move_gp = 1e3*(gp_c - gp_b)
-let move_gw = 1e3*(gw_c - gw_b)
-echo "gate means: gn $&gn_c gp $&gp_c gw $&gw_c V, moved $&move_gn $&move_gp $&move_gw mV in the last window"
+meas tran gn_early avg node_n from=$&tc to=$&tmid
+meas tran gn_late  avg node_n from=$&tmid to=$&td
+meas tran gp_early avg node_p from=$&tc to=$&tmid
+meas tran gp_late  avg node_p from=$&tmid to=$&td
+meas tran gw_early avg node_w from=$&tc to=$&tmid
+meas tran gw_late  avg node_w from=$&tmid to=$&td
+let gn_mean = 0.5*(gn_early + gn_late)
+let gp_mean = 0.5*(gp_early + gp_late)
+let gw_mean = 0.5*(gw_early + gw_late)
+let move_gn = 2e3*(gn_late - gn_early)
+let move_gp = 2e3*(gp_late - gp_early)
+let move_gw = 2e3*(gw_late - gw_early)
+echo "gate means: gn $&gn_mean gp $&gp_mean gw $&gw_mean V, moved $&move_gn $&move_gp $&move_gw mV over the window"
 
 * ------------------------------------------------------------------------------
-* Figures over the last window
+* Figures over the window
 * ------------------------------------------------------------------------------
-let tmid = 0.5*(tc + td)
 meas tran vout_v     avg v(VDD) from=$&tc to=$&td
 meas tran vout_early avg v(VDD) from=$&tc to=$&tmid
 meas tran vout_late  avg v(VDD) from=$&tmid to=$&td
@@ -132,7 +143,7 @@ let rin_kohm = 1e-3*v_sq/(ic*vc + is*vs)
 meas tran g2_v avg node_p from=$&tc to=$&td
 
 * ------------------------------------------------------------------------------
-* Oxide stress over the last window
+* Oxide stress over the window
 * ------------------------------------------------------------------------------
 * Gate against source, drain and body of M1 to M6, and the gates of D1 to D8.
 * Every diode gate sits on a node listed here (G1 to G6 or VSS).

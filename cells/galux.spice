@@ -11,8 +11,8 @@ Xrect   RFP RFN VDD VSS            rectifier_core
 Xclamp  VDD VSS                    clamp
 
 * Power-good and wake-up
-Xpgood  VDD VSS PGOOD              pgood_det
-Xseq    CLK PGOOD PD sw_on RST_N VDD VSS  sequencer
+Xpgood  VDD VSS PGOOD check        pgood_det
+Xseq    CLK PGOOD PD sw_on RST_N check VDD VSS  sequencer
 Xhold   VDD VSS PGOOD RST_N             reset_hold
 Xswitch VDD VMCU sw_on VSS         load_switch
 
@@ -20,6 +20,7 @@ Xswitch VDD VMCU sw_on VSS         load_switch
 Cw_vdd    VDD   VSS  20f
 Cw_pgood  PGOOD VSS  3f
 Cw_sw_on  sw_on VSS  2f
+Cw_check  check VSS  2f
 Cw_vmcu   VMCU  VSS  10f
 
 .ends galux

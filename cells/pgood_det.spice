@@ -1,7 +1,7 @@
 * ==============================================================================
-* pgood_det.spice             Power-good detector with hysteresis
+* pgood_det.spice             Power-good detector with hysteresis and check
 * ==============================================================================
-.subckt pgood_det VDD VSS PG
+.subckt pgood_det VDD VSS PG CHK
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -25,8 +25,9 @@ XRTOP4  DT3 DIV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=653
 XRBOT   DIV HYS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=81
 XRHYS   HYS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=101
 * Shorting XRHYS while PG is high moves DIV from 0.065 to 0.030 of VDD,
-* which sets the hysteresis as a resistor ratio.
-XNHYS   HYS PG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* which sets the hysteresis as a resistor ratio. XNCB below closes the short
+* to VSS while CHK is low.
+XNHYS   HYS PG NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Comparator
@@ -85,6 +86,22 @@ XPOUT   PG PGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 XCPG    PG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ------------------------------------------------------------------------------
+* Check level
+* ------------------------------------------------------------------------------
+* CHK high opens XNCB, so while PG is high XRCHK stands beside XRHYS and DIV
+* rises to about 0.052 of VDD. PG then falls below a level between the two
+* thresholds. HYS charges up from VSS with nothing stored on it, so the check
+* never kicks DIV past its new level. A switch that joined a charged node to
+* DIV tripped PG with the rail 40 mV above the check level.
+XRCHK   NS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=158
+* Narrow, so the falling CHKB couples little into HYS. Its few kOhm beside
+* 550 kOhm of XRBOT move the falling threshold by under 0.5 mV.
+XNCB    NS CHKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 um long inverter to keep its off leakage at pA
+XPCI    CHKB CHK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCI    CHKB CHK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 CW1     REF  VSS 3f
@@ -96,4 +113,6 @@ CW9     SG   VSS 1f
 CW5     OUT1 VSS 1f
 CW6     PGB  VSS 1f
 CW7     PG   VSS 1f
+CW10    NS   VSS 1f
+CW11    CHKB VSS 1f
 .ends pgood_det

@@ -295,3 +295,105 @@ runs named are in the bench records.
        and idle at 1.8 V at ss and 0 C. Idle is not run at 1.0 V, where the
        rail is below power-good's falling threshold and reset is held.
      - The crossing records linked from the bench records.
+
+5. Findings of the review of commit 63762f9
+===========================================
+
+A review of commit 63762f9 read the landed macro and reran it in a fresh
+clone, and a reading of the next work items added DR-29 to DR-33. The table
+names the run that covers each finding; a run that has not been made says
+so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-24
+     - Sign-off cost 15,100 CPU-s; one simulated microsecond of the wake
+       deck took 192 s with the transistor sequencer and 39 s without it.
+     - blocks landing on a small machine
+     - The wake, clamp, weak-RF and drop-out decks run the sequencer's gate
+       netlist as logic in Icarus inside ngspice (d_cosim), received and
+       driven by kit buffers on the rail (benches/sequencer_logic.spice):
+       390 s for the 10 us wake deck at tt. The pce bench settles 2000
+       cycles from fitted starts (72 to 89 s a run), the pgood bench carries
+       one fast-rise copy (8 s a sample), and the model bench settles each
+       amplitude for as long as it needs (230 to 270 s).
+     - The CI log's bench times and total; the two-core time in the README;
+       ``make crosscheck``.
+   * - DR-25
+     - At -14 dBm RST_N was released and asserted again five to six times
+       in 40 us.
+     - function
+     - CHECK from the sequencer narrows power-good's hysteresis to a check
+       level for the last two cycles of a ten-cycle load test; a loaded rail
+       under it drops PG, which resets the sequencer with RST_N low.
+     - Rows weak_rf_held and weak_rf_once at every corner; ``make weak_rf``.
+   * - DR-26
+     - The circuit fault that must move a figure of the model was not
+       caught.
+     - fault not caught
+     - The clamp's sense output on the middle of its tap resistors
+       (tests/faults/clamp_tap.patch) raises the knee by about 0.65 V. The
+       model bench prints the model's highest rail at 0 dBm, held by the
+       row model_rail to the clamp row's 1.95 V: clean 1.794, 1.843 and
+       1.708 V, faulted 2.512, 2.591 and 2.389 V at tt, ss and ff. The
+       nested-well fault stays in as a listed miss.
+     - The clamp_tap and nested_well faults in CI.
+   * - DR-27
+     - Oxide stress is set by the single stage's topology.
+     - reliability
+     - None here. The two-stage mode is not built. The -10 dBm oxide is now
+       read in the whole macro from the wake deck.
+     - Row oxide_m10 on the wake bench, listed out of reach.
+   * - DR-28
+     - The low-power mode trails a plain FX bridge at ss and ff.
+     - performance
+     - Not built here; listed as low_power_mode.
+     - None yet.
+   * - DR-29
+     - No load test of power-good alone can both hold at -14 dBm and meet
+       the 8 us wake row.
+     - blocks a row
+     - The check level sits 46 mV above the static falling threshold at
+       every corner, set by resistor ratios (pgood bench: check_margin_mv
+       of 73.5, 86.2 and 59.8 mV against the fast-ramp falling threshold at
+       3 sigma at tt, ss and ff). The load test adds six cycles, 1.5 us, to
+       the release.
+     - Rows pg_check_margin, pg_check_headroom, pg_check_delay,
+       weak_rf_held, weak_rf_once and wake_release at every corner.
+   * - DR-30
+     - Co-simulation alone would leave the bench total near 18,000 s.
+     - budget
+     - The hysteresis fault is aimed at the nominal hysteresis row
+       (pg_hyst_nominal), the weak-RF row runs one switch cycle from a
+       preset rail, the -10 dBm oxide is read on the wake deck, and the
+       pce, pgood and model runs are shorter.
+     - The CI log's bench total.
+   * - DR-31
+     - The two-stage core's upper NMOS share the substrate with VSS.
+     - blocks LVS, sensitivity
+     - Not built here.
+     - None yet.
+   * - DR-32
+     - Drawing a block hides the faults planted in its schematic.
+     - fault not caught
+     - No housekeeping block is drawn yet. The new clamp fault is a
+       connection slip that the clamp's layout script can carry when it is
+       drawn.
+     - The faults in CI once the blocks are drawn.
+   * - DR-33
+     - Co-simulated logic cannot fail the rows on PGOOD and RST_N before
+       power-good.
+     - false pass
+     - Both rows moved to the early deck (benches/early.spice): the
+       transistor sequencer, pgood_det, reset_hold and the switch on a rail
+       charged from 0 V through 30 kOhm into 47 pF, 38 s a run. Without
+       reset_hold RST_N reached 0.52, 0.53 and 0.38 of VDD at tt, ss and ff
+       (signoff sim on a copy of the tree), against the row's 0.3.
+     - Rows wake_pg_early and wake_rst_early on the early bench.

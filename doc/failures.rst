@@ -116,6 +116,20 @@ The kept core gives the best PCE up to -12 dBm. RG2 and RG4 were later cut to
 was. The row stays open with its best figure, 2.38 V, and the project row
 ``oxide_m10`` carries the three attempts.
 
+1.11 Shorter pce runs
+---------------------
+
+The pce bench settled 6000 RF cycles from starts that did not depend on the
+corner and read two 866-cycle windows, about 210 to 235 s a run. It now
+starts from cubic fits in pin_dbm of its own steady states, settles 2000
+cycles and reads one window, 72 to 89 s a run, with every figure within
+0.52 mV and 0.1 points of the old deck at -25, -20, -15, -12 and -10 dBm. The
+first version clamped pin_dbm inside min and max where signoff looks for the
+parameter, and signoff refused the deck as never using it; the clamp now
+acts on a copy. At ss and -25 dBm, where the start lies 3.7 times above the
+rail, the shorter run is refused on 3 % drift; no row reads that point, and
+the sweep's rerun at 12000 cycles settles it.
+
 2. Shunt clamp
 ==============
 
@@ -249,6 +263,26 @@ the highest PG before each copy's threshold on both rises as pg_early_frac,
 0.044 to 0.062 of VDD over 30 samples at tt, ss and ff (same runs), and the
 wake rows wake_pg_early and wake_rst_early hold the whole macro.
 
+3.6 Check switch that kicked the divider
+----------------------------------------
+
+The first check input joined the divider's middle to DIV through a switch
+and a resistor. The node behind the switch was stored near 0.6 V, and on
+closing it kicked DIV to 0.19 V, so PG fell with the rail 20 to 40 mV above
+the check level and every check would have failed. The check now opens a
+switch in the hysteresis short at the bottom of the divider, where HYS
+charges up from VSS and DIV never overshoots its new level.
+
+3.7 A delay measure that voided the fault run
+---------------------------------------------
+
+The first check-delay measure failed on the detector with its hysteresis
+device cut, and signoff then refused every figure of that run, the
+hysteresis among them, which is no catch. PG is now read for the delay
+through a copy that is forced high at the start of the window and low at
+its end, so the measure always finds an edge, and a PG already low at CHK or
+never falling leaves out check_delay_ns alone.
+
 4. Load switch
 ==============
 
@@ -315,16 +349,65 @@ rail on the same rise.
 ----------------------------------
 
 The weak-RF runs of the whole macro found that at -14 dBm, tt and ss, reset
-is released and asserted again five times in 40 us. When the switch closes,
+was released and asserted again five times in 40 us. When the switch closes,
 VMCU takes its share of the storage charge and the 100 kOhm load then draws
-more than the rectifier gives, so the rail falls at about 0.06 V/us. The
-four-cycle load test ends 1 us after closing, while the rail is still above
-power-good's falling threshold, and reset is released; power-good drops some
-5 us later and the sequence starts again. At -12 dBm the rail holds and
-reset is released once. In the model's logic bench at -15.5 dBm the load
-test fails and the switch cycles with reset held. A release that waits for the rail
-to settle under load, or a longer load test, would remove it; neither is
-built, and the case is listed as open.
+more than the rectifier gives, so the rail sags toward a level near
+power-good's falling threshold with a time constant of about 1.5 us. The
+four-cycle load test ended 1 us after closing, while the rail was still
+above that threshold, and reset was released; power-good dropped some 5 us
+later and the sequence started again. Power-good low resets the sequencer,
+so no hold-off can remember the brown-out. The release now tests the loaded
+rail against a check level between the two thresholds: for the last two
+cycles of a ten-cycle load test the sequencer raises CHECK, which narrows the
+detector's hysteresis, and a rail still under the check level drops PG, which
+resets the sequencer with RST_N low, and one cycle without the check comes
+before the release edge (sections 3.6 and 5.8).
+
+5.5 Unknown logic in co-simulation
+----------------------------------
+
+The first co-simulated sequencer read its inputs through an ADC bridge with
+an undefined band between 0.6 and 1.2 V. Every clock edge crossed the band,
+the kit's flip-flop models took an unknown clock as an unknown edge, and SW_ON
+and RST_N went to the bridge's undefined level 0.1 us after PG rose. The
+receivers' bridge now has a single threshold at 0.5 V, which lies inside
+both receiver levels over the whole rail range.
+
+5.6 PG high from the preset operating point
+-------------------------------------------
+
+The first short weak-RF deck preset the rail to 1.25 V, between the two
+thresholds. The operating point found the detector's other stable state, PG
+high, so the co-simulated logic never saw PG fall or rise, its flip-flops kept
+their unknown start, and the switch never closed. The preset is now 1.05 V,
+under the falling threshold at every corner, where PG low is the only state.
+
+5.7 Timestep collapse in co-simulation
+--------------------------------------
+
+Runs of the weak-RF deck stopped with a timestep of 5e-23 s a few
+nanoseconds after a clock edge or a CHECK edge, at 8 to 12 us, at every
+corner, with the output bridges driving the kit buffers directly. Giving the
+kit flip-flops 100 ps in the gate netlist and a 50 ps or 0.5 ns edge on the
+bridges did not help, and the trapezoidal method ran through but moved the
+rail by 11 mV against gear. A 1 kOhm resistor between each output bridge and
+its buffer, as the clock source already had, let gear run through at tt.
+
+5.8 A one-cycle check that the comparator could not follow
+-----------------------------------------------------------
+
+With the check in the load test's last cycle alone, the weak-RF deck at
+-14 dBm and tt still chattered. The rail stood 12 to 18 mV under the check
+level, and the starved comparator took 266 ns to drop PG in the first switch
+cycle, 16 ns after reset had already been released, and did not drop it
+within the cycle in the second, after which the rail sagged through the
+falling threshold. The detector's own bench reads 245 ns at 20 mV under the
+check level at ss, 292 ns at 3 sigma. A two-cycle check that ended on the
+release edge still raced: where the rail sagged through the check level
+inside the window, PG fell 8 ns after RST_N had risen. The check now lasts
+two cycles and is followed by one cycle without it, so a late fall resets the
+sequencer before the release edge and a comparator that has not committed
+returns to the normal falling threshold, 46 mV lower.
 
 6. Real-number model
 ====================
@@ -372,3 +455,23 @@ the knot itself. Interpolated separately toward the next knot they did not,
 the rail went to zero and the sweep stopped at -5.25 dBm. The model now
 interpolates the open-circuit rail and the load-free pin power, which the
 runs measure well, and takes the threshold and leakage back from them.
+
+6.5 Light phases at ss
+----------------------
+
+Settling the 0.75 V phase of the fit's staircase for 300 cycles, enough at
+tt, drifted 2.7 % at ss, where the gate-lowering diodes are still off at that
+amplitude, and the whole drive run would have been repeated at three times
+the settling. The settling is now set per amplitude and stays long up to
+0.75 V, and the staircase runs 27 steps a cycle: 20 and 24 moved the peak PCE
+by 0.57 and 0.44 points. The -15 dBm check point settles 1000 cycles and
+reads 300, within 0.02 % of the pce bench; 600 cycles read 0.2 % low.
+
+6.6 A clamp sweep that ended too low
+------------------------------------
+
+The block run swept the clamp to 2.1 V. A clamp whose knee had moved up
+would have left fewer than five points between 20 and 250 uA, and the fit
+would have refused it, a crash in place of a figure. The sweep now runs to
+3.0 V.
+

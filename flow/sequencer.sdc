@@ -24,11 +24,13 @@ set_timing_derate -late  -net_delay  1.05
 # Drivers and loads
 # ------------------------------------------------------------------------------
 # SW_ON drives the load switch's gate pull-up and its four long pull-down
-# gates, about 0.1 pF by gate area. RST_N drives one MCU pin and its wire.
+# gates, about 0.1 pF by gate area. RST_N drives one MCU pin and its wire,
+# CHECK one gate of the power-good detector.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {CLK PD}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 [get_ports PG]
 set_load 0.12 [get_ports SW_ON]
 set_load 0.02 [get_ports RST_N]
+set_load 0.01 [get_ports CHECK]
 
 # ------------------------------------------------------------------------------
 # Port budgets
@@ -41,5 +43,5 @@ set outside [at_mean_arrival clk]
 
 set_input_delay  {*}$outside -max [expr {0.4 * $period}] [get_ports {PG PD}]
 set_input_delay  {*}$outside -min 0.0                    [get_ports {PG PD}]
-set_output_delay {*}$outside -max [expr {0.4 * $period}] [get_ports {SW_ON RST_N}]
-set_output_delay {*}$outside -min 0.0                    [get_ports {SW_ON RST_N}]
+set_output_delay {*}$outside -max [expr {0.4 * $period}] [get_ports {SW_ON RST_N CHECK}]
+set_output_delay {*}$outside -min 0.0                    [get_ports {SW_ON RST_N CHECK}]

@@ -12,6 +12,7 @@ module galux_rnm #(
     input  real  pin_dbm,
     input  logic rf_on,
     input  logic sw_on,
+    input  logic check,
     output real  vdd,
     output real  vmcu,
     output logic pgood
@@ -25,7 +26,7 @@ module galux_rnm #(
     // -------------------------------------------------------------------------
     real f0, rsource, q_coil, lmatch, cshunt, rload_fit;
     real clamp_knee, clamp_ohm, clamp_idle, detect_idle;
-    real pg_rise, pg_fall, switch_ohm;
+    real pg_rise, pg_fall, pg_check, switch_ohm;
     real knot_a [MAX_KNOTS], knot_vth [MAX_KNOTS], knot_rs [MAX_KNOTS];
     real knot_leak [MAX_KNOTS], knot_kappa [MAX_KNOTS], knot_cin [MAX_KNOTS];
     int  knots = 0;
@@ -74,13 +75,14 @@ module galux_rnm #(
                 else if (name == "clamp_idle_a")  clamp_idle  = value;
                 else if (name == "pg_rise_v")     pg_rise     = value;
                 else if (name == "pg_fall_v")     pg_fall     = value;
+                else if (name == "pg_check_v")    pg_check    = value;
                 else if (name == "detect_idle_a") detect_idle = value;
                 else if (name == "switch_ohm")    switch_ohm  = value;
                 else fail({"unknown parameter: ", name});
             end
         end
         $fclose(file);
-        if (seen != 13) fail($sformatf("%0d of 13 scalar parameters read from %s", seen, path));
+        if (seen != 14) fail($sformatf("%0d of 14 scalar parameters read from %s", seen, path));
         if (knots < 2) fail($sformatf("%0d knots read from %s, 2 needed", knots, path));
         for (int k = 1; k < knots; k++)
             if (knot_a[k] <= knot_a[k-1]) fail("knot amplitudes do not rise");
@@ -224,9 +226,9 @@ module galux_rnm #(
             vmcu = (a11 * b2 - a12 * b1) / det;
             if (vdd < 0.0) vdd = 0.0;
 
-            // Detector with hysteresis
-            if (!pgood && vdd >= pg_rise)     pgood = 1'b1;
-            else if (pgood && vdd <= pg_fall) pgood = 1'b0;
+            // Detector with hysteresis, narrowed to the check level by check
+            if (!pgood && vdd >= pg_rise)                           pgood = 1'b1;
+            else if (pgood && vdd <= (check ? pg_check : pg_fall)) pgood = 1'b0;
             #(STEP_NS);
         end
     end

@@ -7,11 +7,12 @@ module sequencer (
     input  logic PG,
     input  logic PD,
     output logic SW_ON,
-    output logic RST_N
+    output logic RST_N,
+    output logic CHECK
 );
 
     localparam logic [3:0] SWITCH_COUNT  = 4'd5;
-    localparam logic [3:0] RELEASE_COUNT = 4'd9;
+    localparam logic [3:0] RELEASE_COUNT = 4'd15;
 
     logic       reset_meta, reset_n;
     logic       pd_meta, pd_sync;
@@ -32,9 +33,10 @@ module sequencer (
 
     // Wait and load test
     // The count starts two edges after PG or PD is seen, so SW_ON rises on the
-    // eighth edge and RST_N on the twelfth, both synchroniser stages included.
-    // The count does not saturate. It stops at ten because the clock gate
-    // stops the clock once RST_N is high, which also holds RST_N.
+    // eighth edge and RST_N on the eighteenth, both synchroniser stages
+    // included. The count does not saturate. It wraps to zero on the release
+    // edge and stops there, because the clock gate stops the clock once RST_N
+    // is high, which also holds RST_N.
     always_ff @(posedge gated_clock or negedge reset_n)
         if (!reset_n)     count <= '0;
         else if (pd_sync) count <= '0;
@@ -47,6 +49,19 @@ module sequencer (
     always_ff @(posedge gated_clock or negedge reset_n)
         if (!reset_n) RST_N <= 1'b0;
         else          RST_N <= !pd_sync && count == RELEASE_COUNT;
+
+    // Load check
+    // CHECK narrows power-good's hysteresis for two cycles near the end of
+    // the load test. A loaded rail still below the check level then drops PG,
+    // which resets the sequencer with RST_N low, so a rail that would sag
+    // through the falling threshold later is never released. The starved
+    // comparator needs up to about 300 ns at 20 mV of overdrive, hence two
+    // cycles. One cycle without the check comes before the release edge, so
+    // a fall that the comparator commits to late still resets the sequencer
+    // before RST_N can rise. CHECK decodes flops that change on the same
+    // gated edge, so it moves only just after those edges, and a decoding
+    // glitch of a gate delay is far shorter than the detector can follow.
+    assign CHECK = SW_ON && (count == RELEASE_COUNT - 4'd2 || count == RELEASE_COUNT - 4'd1);
 
     // Clock gate
     // The clock stops once reset is released, and again once PD has opened the

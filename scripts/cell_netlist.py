@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-TOP_PORTS = ["CLK", "PG", "PD", "SW_ON", "RST_N"]
+TOP_PORTS = ["CLK", "PG", "PD", "SW_ON", "RST_N", "CHECK"]
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 SYNTH_COMMAND = "TMPDIR=/tmp yosys -c scripts/synth_sequencer.tcl"
 

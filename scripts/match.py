@@ -13,11 +13,12 @@ out, and the run is repeated from the new network.
 import glob
 import math
 import pathlib
-import re
 import subprocess
 import sys
 
 import numpy as np
+
+import spice_log
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/galux.toml"
@@ -43,12 +44,11 @@ def read_match():
     """Return (lmatch, cshunt) from benches/match.spice, or the start values."""
     if not MATCH.exists():
         return L_START, C_START
-    values = {}
-    for line in MATCH.read_text().splitlines():
-        found = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    return values.get("lmatch", L_START), values.get("cshunt", C_START)
+    try:
+        values = spice_log.parameters(MATCH.read_text(), ("lmatch", "cshunt"))
+    except spice_log.SpiceLogError as problem:
+        sys.exit(f"match.py: {MATCH.relative_to(ROOT)}: {problem}")
+    return values["lmatch"], values["cshunt"]
 
 
 def core_netlist():
@@ -87,13 +87,10 @@ def measure_core():
     lines = pathlib.Path(logs[0]).read_text().splitlines()
     if any(line.startswith("Error") for line in lines):
         sys.exit(f"match.py: the pce run printed an error, see {logs[0]}")
-    figures = {}
-    for line in lines:
-        found = re.match(r"(\w+) = ([-+0-9.eE]+)\s*$", line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
-    if "rin_kohm" not in figures or "cin_ff" not in figures:
-        sys.exit("match.py: the pce run printed no input admittance")
+    try:
+        figures = spice_log.figures("\n".join(lines), ("rin_kohm", "cin_ff"))
+    except spice_log.SpiceLogError as problem:
+        sys.exit(f"match.py: the pce run printed no input admittance ({problem}), see {logs[0]}")
     print(f"  pce at {PIN_DBM:g} dBm: vout {figures.get('vout_v', float('nan')):.3f} V, "
           f"pin {figures.get('pin_uw', float('nan')):.2f} uW, "
           f"rin {figures['rin_kohm']:.1f} kOhm, cin {figures['cin_ff']:.1f} fF")

@@ -4,7 +4,7 @@
 # ==============================================================================
 # Runs pce at -15 dBm, typical, from the nominal starts and with every start
 # 0.2 V above and below, and requires the three efficiencies to agree within
-# 1 % of PCE. A fourth run starts VDD at 0 V with no settling and windows of
+# 1 % of PCE. A fourth run starts VDD at 0 V with no settling and a window of
 # 200 cycles, and the bench must refuse its figure on the drift check.
 
 set -u
@@ -33,7 +33,7 @@ run_pce() {
 }
 
 figure() {
-    sed -n "s/^$2 = \([-+0-9.eE]*\)\$/\1/p" "$1" | tail -n 1
+    python3 scripts/spice_log.py "$1" "$2"
 }
 
 # ------------------------------------------------------------------------------
@@ -70,7 +70,7 @@ if [ -n "$log" ] && grep -q '^Error: VDD drifts' "$log"; then
 else
     drift_ok=no
 fi
-printf '%-8s vdd_start 0 V, no settling, 200-cycle windows  %s\n' far \
+printf '%-8s vdd_start 0 V, no settling, 200-cycle window  %s\n' far \
     "$( [ -n "$log" ] && grep -m 1 -E '^(Error|pce_pct)' "$log" )"
 
 # ------------------------------------------------------------------------------

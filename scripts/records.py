@@ -47,7 +47,8 @@ LOADS = "rload=30e3,50e3,100e3,200e3"
 SETTLE_CYCLES = [12000, 24000]
 WEAK_FIGURES = ["releases", "reassertions", "switch_closes", "switch_opens", "pg_rises", "pg_falls",
                 "first_pg_us", "first_close_us", "first_release_us", "vdd_avg_v", "vdd_min_v", "vdd_max_v",
-                "vmcu_avg_v", "sw_duty", "rst_duty"]
+                "vmcu_avg_v", "vmcu_released_min_v", "sw_duty", "rst_duty"]
+WAKE_FIGURES = ["pg_us", "release_us", "relapses", "vmcu_v", "vdd_release_v", "oxide_max_v"]
 DROPOUT_FIGURES = ["releases_before_off", "vdd_at_rf_off_v", "vdd_at_reset_v", "off_to_reset_us",
                    "switch_opened", "off_to_open_us", "off_to_pg_fall_us", "vdd_at_pg_fall_v",
                    "vmcu_at_reset_v", "fall_v_per_us"]
@@ -124,16 +125,32 @@ PLANS = {
         "title": "Weak-RF Runs of the Macro",
         "about": (
             "The wake bench (47 pF storage, 100 kOhm and 9.4 pF behind the load switch, 4 MHz clock, "
-            "PD low, every node at 0 V at RF onset) at -12 and -14 dBm of available power for 40 us, "
-            "at tt and ss, in benches/weak_rf.spice. A level is high above half of VDD and counts only "
+            "PD low, every node at 0 V at RF onset, the sequencer co-simulated as logic) for 40 us, "
+            "from -18 to -11 dBm of available power in 1 dB steps at tt and at -16, -14 and -12 dBm at "
+            "ss and ff, in benches/weak_rf_long.spice. A level is high above half of VDD and counts only "
             "once VDD exceeds 0.5 V. Releases and reassertions are the rising and falling edges of "
             "RST_N, switch closures and openings those of the sequencer's SW_ON (xdut.sw_on). "
-            "The averages, minimum, maximum and duty figures are taken over the second half of the run. "
-            "The deck does not include benches/wake_measure.spice, whose release time is a meas that "
-            "voids a run that never releases and whose VMCU window sits at 9 to 10 us."),
+            "The averages, minimum, maximum and duty figures are taken over the second half of the run, "
+            "and the lowest VMCU from the first release to the end of the run."),
         "summary": "weak_rf",
         "steps": [
-            ("weak_rf", "tt,ss", ["pin_dbm=-12,-14"], None, WEAK_FIGURES),
+            ("weak_rf_long", "tt", ["pin_dbm=-18,-17,-16,-15,-14,-13,-12,-11"], None, WEAK_FIGURES),
+            ("weak_rf_long", "ss,ff", ["pin_dbm=-16,-14,-12"], None, WEAK_FIGURES),
+        ],
+    },
+    "crosscheck": {
+        "config": "benches/records.toml",
+        "title": "Co-simulated and Transistor Sequencer in the Wake Deck",
+        "about": (
+            "The wake bench at -10 dBm at tt, ss and ff, once with the sequencer's gate netlist "
+            "co-simulated as logic in Icarus (benches/wake.spice, as sign-off runs it) and once with the "
+            "same netlist as sky130_fd_sc_hd transistor cells (benches/wake_cells.spice). Both include "
+            "the deck body benches/wake_macro.spice. The two must agree within one clock period (250 ns) "
+            "on the release time and within 10 mV on VMCU at 10 us and on the rail at release."),
+        "summary": "crosscheck",
+        "steps": [
+            ("wake", "tt,ss,ff", [], None, WAKE_FIGURES),
+            ("wake_cells", "tt,ss,ff", [], None, WAKE_FIGURES),
         ],
     },
     "dropout": {
@@ -342,7 +359,7 @@ def figure(figures, name):
         return None
 
 
-def sweep_summary(all_runs, reruns):
+def sweep_summary(all_runs, reruns, by_bench=None):
     lines = ["Sensitivity and dynamic range", "=============================", ""]
     lines += ["Each corner's figures are derived from the runs above by scripts/sweep_read.py. Sensitivity "
               "is the available power at which vout first reaches 1.0 V, interpolated linearly in dB. "
@@ -407,7 +424,7 @@ def rerun_list(reruns):
     if not reruns:
         return ["No run was refused for drift, so no point was rerun with more settling cycles.", ""]
     lines = ["The points below drifted by more than 0.5 % and were rerun with more settling cycles "
-             "(--at settle_cycles=N, against the deck's 6000).", ""]
+             "(--at settle_cycles=N, against the deck's 2000).", ""]
     rows = []
     for _, _, _, _, runs, _ in reruns:
         for run, (figures, error) in runs.items():
@@ -417,7 +434,7 @@ def rerun_list(reruns):
     return lines
 
 
-def loads_summary(all_runs, reruns):
+def loads_summary(all_runs, reruns, by_bench=None):
     lines = ["PCE against load", "================", ""]
     chosen = {}
     for run, (figures, error) in all_runs.items():
@@ -443,7 +460,7 @@ def loads_summary(all_runs, reruns):
     return lines
 
 
-def weak_rf_summary(all_runs, reruns):
+def weak_rf_summary(all_runs, reruns, by_bench=None):
     lines = ["Releases and chatter", "====================", ""]
     lines += ["Reset is released when RST_N rises at least once, and it chatters when it is asserted again "
               "after a release. Each run is judged below.", ""]
@@ -461,7 +478,7 @@ def weak_rf_summary(all_runs, reruns):
     return lines
 
 
-def dropout_summary(all_runs, reruns):
+def dropout_summary(all_runs, reruns, by_bench=None):
     lines = ["VDD at the reset edge", "=====================", ""]
     lines += ["The rail and the delays at the RST_N falling edge after the RF is lost are listed below.", ""]
     rows = []
@@ -476,8 +493,35 @@ def dropout_summary(all_runs, reruns):
     return lines
 
 
+def crosscheck_summary(all_runs, reruns, by_bench):
+    lines = ["Agreement", "=========", ""]
+    lines += ["The co-simulated sequencer's figures are set against the transistor cells' below, with "
+              "their differences. A corner agrees where the release times differ by at most 250 ns and "
+              "VMCU and the rail at release by at most 10 mV.", ""]
+    logic, cells = by_bench.get("wake", {}), by_bench.get("wake_cells", {})
+    rows = []
+    for corner in ("tt", "ss", "ff"):
+        pair = [next((figures for run, (figures, error) in runs.items() if run.startswith(corner) and not error),
+                     None) for runs in (logic, cells)]
+        values = [[figure(figures or {}, name) for name in ("release_us", "vmcu_v", "vdd_release_v")]
+                  for figures in pair]
+        if any(value is None for side in values for value in side):
+            rows.append([corner] + ["failed"] * 7)
+            continue
+        release = 1e3 * abs(values[0][0] - values[1][0])
+        vmcu = 1e3 * abs(values[0][1] - values[1][1])
+        rail = 1e3 * abs(values[0][2] - values[1][2])
+        agree = "yes" if release <= 250 and vmcu <= 10 and rail <= 10 else "no"
+        rows.append([corner, f"{values[0][0]:.3f} / {values[1][0]:.3f}", f"{release:.0f}",
+                     f"{values[0][1]:.4f} / {values[1][1]:.4f}", f"{vmcu:.1f}",
+                     f"{values[0][2]:.4f} / {values[1][2]:.4f}", f"{rail:.1f}", agree])
+    lines += simple_table(["Corner", "Release (us), logic / cells", "Diff (ns)", "VMCU at 10 us (V)", "Diff (mV)",
+                           "VDD at release (V)", "Diff (mV)", "Agree"], rows)
+    return lines
+
+
 SUMMARIES = {"sweep": sweep_summary, "loads": loads_summary, "weak_rf": weak_rf_summary,
-             "dropout": dropout_summary}
+             "dropout": dropout_summary, "crosscheck": crosscheck_summary}
 
 
 def simple_table(header, rows):
@@ -510,7 +554,7 @@ def main():
     header = len(body) - 1
     trees = []
     failed = 0
-    all_runs, all_reruns = {}, []
+    all_runs, all_reruns, by_bench = {}, [], {}
     for index, (bench, corners, settings, samples, names) in enumerate(plan["steps"], 1):
         folder = ROOT / "build" / "records" / arguments.plan / f"{index}_{bench}"
         command, output, minutes, made = run_step(plan["config"], bench, corners, settings, samples, folder,
@@ -530,6 +574,7 @@ def main():
             all_runs.update(rerun_runs)
         failed += sum(1 for figures, error in runs.values() if error or not figures) + (not runs)
         all_runs.update(runs)
+        by_bench.setdefault(bench, {}).update(runs)
         all_reruns += reruns
         trees += [made] + [rerun[3] for rerun in reruns]
         print(f"records: {bench} at {corners}: {len(runs)} runs, {len(reruns)} drift reruns", flush=True)
@@ -538,7 +583,7 @@ def main():
         body.insert(header, same_circuit(trees))
 
     if plan.get("summary"):
-        body += SUMMARIES[plan["summary"]](all_runs, all_reruns)
+        body += SUMMARIES[plan["summary"]](all_runs, all_reruns, by_bench)
 
     output = ROOT / arguments.output
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,7 @@ module sequencer_tb;
     logic CLK = 1'b0;
     logic PG  = 1'b0;
     logic PD  = 1'b0;
-    wire  SW_ON, RST_N;
+    wire  SW_ON, RST_N, CHECK;
 
     integer passed = 0;
     integer failed = 0;
@@ -18,7 +18,7 @@ module sequencer_tb;
     integer gated_edges = 0;
     integer index;
 
-    sequencer dut (.CLK(CLK), .PG(PG), .PD(PD), .SW_ON(SW_ON), .RST_N(RST_N));
+    sequencer dut (.CLK(CLK), .PG(PG), .PD(PD), .SW_ON(SW_ON), .RST_N(RST_N), .CHECK(CHECK));
 
     always #(PERIOD / 2) CLK = ~CLK;
 
@@ -26,7 +26,7 @@ module sequencer_tb;
 
     // Unknown outputs, sampled between clock edges once PG has been low
     always @(negedge CLK)
-        if ($time > PERIOD && ($isunknown(SW_ON) || $isunknown(RST_N))) unknown = unknown + 1;
+        if ($time > PERIOD && ($isunknown(SW_ON) || $isunknown(RST_N) || $isunknown(CHECK))) unknown = unknown + 1;
 
     task automatic check(input string name, input logic condition);
         if (condition === 1'b1) passed = passed + 1;
@@ -52,10 +52,17 @@ module sequencer_tb;
         check({name, ": switch open after 7 edges"}, SW_ON == 1'b0);
         edges(1);
         check({name, ": switch closed on edge 8"}, SW_ON == 1'b1 && RST_N == 1'b0);
-        edges(3);
-        check({name, ": reset held after 11 edges"}, RST_N == 1'b0 && SW_ON == 1'b1);
+        check({name, ": check low with the switch closed"}, CHECK == 1'b0);
+        edges(6);
+        check({name, ": reset held after 14 edges"}, RST_N == 1'b0 && SW_ON == 1'b1 && CHECK == 1'b0);
         edges(1);
-        check({name, ": reset released on edge 12"}, RST_N == 1'b1 && SW_ON == 1'b1);
+        check({name, ": check high after 15 edges"}, CHECK == 1'b1 && RST_N == 1'b0 && SW_ON == 1'b1);
+        edges(1);
+        check({name, ": check still high after 16 edges"}, CHECK == 1'b1 && RST_N == 1'b0 && SW_ON == 1'b1);
+        edges(1);
+        check({name, ": check low, reset held after 17 edges"}, CHECK == 1'b0 && RST_N == 1'b0 && SW_ON == 1'b1);
+        edges(1);
+        check({name, ": reset released on edge 18"}, RST_N == 1'b1 && SW_ON == 1'b1 && CHECK == 1'b0);
     endtask
 
     initial begin
@@ -139,7 +146,7 @@ module sequencer_tb;
         PD = 1'b0;
         edges(4);
         check("pd pulse: reset low, switch open", SW_ON == 1'b0 && RST_N == 1'b0);
-        edges(8);
+        edges(14);
         check("pd pulse: wait restarted", SW_ON == 1'b1 && RST_N == 1'b1);
 
         check("no unknown output after reset", unknown == 0);

@@ -6,10 +6,12 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-FIGURE = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)(?:\s|$)")
+sys.path.insert(0, str(ROOT / "scripts"))
+import spice_log  # noqa: E402
 
 
 def run_deck(text, folder, name, minutes=10):
@@ -21,12 +23,11 @@ def run_deck(text, folder, name, minutes=10):
                             text=True, timeout=60 * minutes, env=dict(os.environ, ROOT=str(ROOT)))
     output = result.stdout + result.stderr
     (pathlib.Path(folder) / f"{name}.log").write_text(output)
-    figures = {}
-    for line in output.splitlines():
-        found = FIGURE.match(line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
     errors = [line for line in output.splitlines() if re.match(r"\s*(Error|error)\b", line)]
+    try:
+        figures = spice_log.figures(output)
+    except spice_log.SpiceLogError as problem:
+        figures, errors = {}, errors + [f"Error: {problem}"]
     return result.returncode, figures, errors
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# run.py                      Known-answer tests of the wake and idle figures
+# run.py                      Known-answer tests of the wake, early and idle figures
 # ==============================================================================
 """Feed known waveforms to the measurement lines of the wake and idle decks.
 
@@ -56,21 +56,22 @@ def idle_sources(released, powered_down, rst_released=True):
 CASES = [
     # name, lines, sources, stop, answer (None: the figure must be refused)
     ("wake_clean", "wake_measure.spice", wake_sources(3e-6, []), 10e-6,
-     {"pg_us": 1.5 + 1.05 / 1.5 * 2e-3, "release_us": 3.0 + 1.05 / 1.5 * 2e-3, "relapses": 0, "vmcu_v": 1.6,
-      "pg_early_frac": 0.0, "rst_early_frac": 0.0}),
+     {"pg_us": 1.5 + 1.05 / 1.5 * 2e-3, "release_us": 3.0 + 1.05 / 1.5 * 2e-3, "relapses": 0, "vmcu_v": 1.6}),
+    ("early_clean", "early_measure.spice", wake_sources(3e-6, []), 10e-6,
+     {"pg_early_frac": 0.0, "rst_early_frac": 0.0}),
     ("wake_two_relapses", "wake_measure.spice", wake_sources(3e-6, [5e-6, 7e-6]), 10e-6,
      {"release_us": 3.0 + 1.05 / 1.5 * 2e-3, "relapses": 2}),
     ("wake_never_released", "wake_measure.spice", wake_sources(20e-6, []), 10e-6,
      {"release_us": None}),
-    ("wake_pg_pulses_rising", "wake_measure.spice", wake_sources(3e-6, [], pg=early_pulses([0.45, 0.6])), 10e-6,
+    ("early_pg_pulses_rising", "early_measure.spice", wake_sources(3e-6, [], pg=early_pulses([0.45, 0.6])), 10e-6,
      {"pg_early_frac": 0.4, "rst_early_frac": 0.0}),
-    ("wake_pg_pulses_falling", "wake_measure.spice", wake_sources(3e-6, [], pg=early_pulses([0.6, 0.45])), 10e-6,
+    ("early_pg_pulses_falling", "early_measure.spice", wake_sources(3e-6, [], pg=early_pulses([0.6, 0.45])), 10e-6,
      {"pg_early_frac": 0.4, "rst_early_frac": 0.0}),
-    ("wake_rst_early", "wake_measure.spice",
+    ("early_rst", "early_measure.spice",
      wake_sources(3e-6, [], rst=[(0, 0), (0.6e-6, 0.6 * 0.9), (0.8e-6, 0.6 * 1.2), (0.9e-6, 0),
                                  (3e-6, 0), (3.002e-6, 1.5)]), 10e-6,
-     {"rst_early_frac": 0.6, "pg_early_frac": 0.0, "release_us": 3.0 + 1.05 / 1.5 * 2e-3}),
-    ("wake_pg_never_rises", "wake_measure.spice", wake_sources(3e-6, [], pg=[(0, 0)]), 10e-6,
+     {"rst_early_frac": 0.6, "pg_early_frac": 0.0}),
+    ("early_pg_never_rises", "early_measure.spice", wake_sources(3e-6, [], pg=[(0, 0)]), 10e-6,
      {"pg_early_frac": None}),
     ("idle_released_larger", "idle_measure.spice", idle_sources((0.5, 0.8, 0.3), (0.4, 0.7, 0.1)), 12e-6,
      {"current_ua": 1.6, "seq_ua": 0.3, "released_ua": 1.6, "powerdown_ua": 1.2}),

@@ -20,6 +20,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 
+import model_bench  # noqa: E402
+
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 from spice_run import run_checks  # noqa: E402
 
@@ -31,7 +33,7 @@ KNOTS = [
 ]
 NETWORK = dict(f0_hz=433e6, rsource_ohm=50.0, q_coil=40.0, lmatch_h=297.6e-9, cshunt_f=156.8e-15,
                rload_ohm=100e3)
-BLOCKS = dict(clamp_knee_v=1.7, clamp_ohm=680.0, clamp_idle_a=0.65e-6, pg_rise_v=1.28, pg_fall_v=1.19,
+BLOCKS = dict(clamp_knee_v=1.7, clamp_ohm=680.0, clamp_idle_a=0.65e-6, pg_rise_v=1.28, pg_fall_v=1.19, pg_check_v=1.24,
               detect_idle_a=0.48e-6, switch_ohm=130.0)
 RLOAD = 100e3
 
@@ -185,6 +187,67 @@ def case_model_steady(folder):
     return problems
 
 
+def rail_reference(pin_dbm, blocks):
+    """Settled rail with the switch open: the source into the clamp and the
+    idle currents, the pin amplitude found by bisection as above."""
+    w = 2 * math.pi * NETWORK["f0_hz"]
+    zs = NETWORK["rsource_ohm"] + 2 * w * NETWORK["lmatch_h"] / NETWORK["q_coil"] + 2j * w * NETWORK["lmatch_h"]
+    es = math.sqrt(8 * NETWORK["rsource_ohm"] * 1e-3 * 10 ** (pin_dbm / 10))
+    idle = (blocks["clamp_idle_a"] + blocks["detect_idle_a"]) / 1.5
+    knee, slope = blocks["clamp_knee_v"], blocks["clamp_ohm"]
+
+    def state(amplitude):
+        knot = fit.knot_at(KNOTS, amplitude)
+        source = amplitude - knot["vth_v"] - knot["rs_ohm"] * knot["leak_a"]
+        vdd = source / (1 + knot["rs_ohm"] * idle)
+        if vdd > knee:
+            vdd = (source + knot["rs_ohm"] * knee / slope) / (1 + knot["rs_ohm"] * (idle + 1 / slope))
+        forward = (amplitude - knot["vth_v"] - vdd) / knot["rs_ohm"]
+        admittance = 2 * knot["kappa"] * forward / amplitude + 1j * w * (knot["cin_f"] + NETWORK["cshunt_f"])
+        return abs(es / (1 + zs * admittance)) - amplitude, vdd
+
+    low, high = 1e-3, 100 * es
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if state(middle)[0] > 0:
+            low = middle
+        else:
+            high = middle
+    return middle, state(middle)[1]
+
+
+def case_model_rail(folder):
+    """The model's open-switch rail at 0 dBm against the equations, with the
+    clamp's knee and slope each moved in turn, so that a swapped or ignored
+    clamp parameter shows."""
+    binary = model_bench.compile_model(folder / "rail_model")
+    problems = []
+    for name, blocks in (("clean", BLOCKS), ("knee raised", dict(BLOCKS, clamp_knee_v=2.2)),
+                         ("slope doubled", dict(BLOCKS, clamp_ohm=1360.0))):
+        parameters = folder / "rail.params"
+        fit.write_parameters(parameters, "tt", "the model fit tests", NETWORK, blocks, KNOTS)
+        want_amplitude, want_vdd = rail_reference(0, blocks)
+        vdd, amplitude, _ = model_bench.open_rail(binary, folder / "rail", parameters)
+        if not (close(vdd, want_vdd, 1e-3) and close(amplitude, want_amplitude, 1e-3)):
+            problems.append(f"{name}: rail {vdd:.5f} V at A {amplitude:.5f} V against {want_vdd:.5f} V at "
+                            f"{want_amplitude:.5f} V")
+    return problems
+
+
+def case_rail_refused():
+    """A cut, non-finite or unsettled rail line must stop the bench."""
+    problems = []
+    for name, text in (("a cut rail line", "rail 0.000 1.8"), ("a missing rail line", "sweep -15 1 2"),
+                       ("a non-finite rail", "rail 0.000 nan 0.0 3.0 1"),
+                       ("an unsettled rail", "rail 0.000 1.8 0.004 3.0 1")):
+        try:
+            model_bench.read_rail(text)
+            problems.append(f"{name} was accepted")
+        except model_bench.BenchError:
+            pass
+    return problems
+
+
 def model_refuses(folder, parameters, name):
     result = subprocess.run(["vvp", "-n", str(folder / "sweep.vvp"), f"+params={parameters}", "+start=-15",
                              "+stop=-15", "+step=1"], capture_output=True, text=True)
@@ -217,7 +280,9 @@ def main():
                  ("dynamic range", case_dynamic_range),
                  ("model steady state", lambda: case_model_steady(folder)),
                  ("model refuses a garbled file", lambda: case_model_garbled(folder)),
-                 ("model refuses a missing file", lambda: case_model_missing(folder))]
+                 ("model refuses a missing file", lambda: case_model_missing(folder)),
+                 ("model rail at 0 dBm", lambda: case_model_rail(folder)),
+                 ("rail line refused", case_rail_refused)]
         return run_checks("model_fit", cases)
 
 
