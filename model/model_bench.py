@@ -15,7 +15,6 @@ non-zero.
 import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
 

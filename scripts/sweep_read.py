@@ -22,8 +22,8 @@ from dataclasses import dataclass, field
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import fit  # noqa: E402
+import spice_log  # noqa: E402
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s|$)")
 ERROR = re.compile(r"\s*(Error|error)\b")
 RUN_NAME = re.compile(r"^(?P<corner>.+?)_pin_dbm_(?P<pin>[-+0-9.eE]+)(?:_|$)")
 SETTLE = re.compile(r"settle_cycles_(\d+)")
@@ -93,8 +93,8 @@ def read_log(text):
     """(figures as printed strings, first error line or '') of one run log."""
     figures, error = {}, ""
     for line in text.splitlines():
-        found = FIGURE.match(line.strip())
-        if found and re.fullmatch(r"[-+0-9.eE]+|nan|inf", found.group(2)):
+        found = spice_log.FIGURE.match(line)
+        if found and spice_log.NUMBER.fullmatch(found.group(2)):
             figures[found.group(1)] = found.group(2)
         elif not error and ERROR.match(line):
             error = line.strip()

@@ -19,6 +19,7 @@ import tempfile
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from spice_run import run_deck  # noqa: E402
+import spice_log  # noqa: E402  (spice_run puts scripts/ on the path)
 
 ROOT = HERE.parents[2]
 DECK = ROOT / "benches" / "pce.spice"
@@ -41,11 +42,7 @@ TOLERANCE = 0.03
 # Expected figures
 # ------------------------------------------------------------------------------
 def match_values():
-    values = {}
-    for line in MATCH.read_text().splitlines():
-        found = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if found:
-            values[found.group(1)] = float(found.group(2))
+    values = spice_log.parameters(MATCH.read_text(), ("lmatch", "cshunt"))
     return values["lmatch"], values["cshunt"]
 
 
