@@ -167,8 +167,8 @@ module logic_tb;
               reset_at_close === 1'b0 && vmcu_at_close >= 0.0 && vmcu_at_close < VMCU_OFF);
 
         // Switch, then release after the load test
-        check("load test: reset released ten edges after the switch closed",
-              releases == 1 && sw_rises == 1 && release_edge - sw_rise_edge == 10);
+        check("load test: reset released eleven edges after the switch closed",
+              releases == 1 && sw_rises == 1 && release_edge - sw_rise_edge == 11);
         check("load test: VMCU within 50 mV of the rail at release",
               releases == 1 && vdd_at_release - vmcu_at_release < 0.05);
 
@@ -197,8 +197,8 @@ module logic_tb;
         wait_release(6000.0);
         check("power-down: switch closed on the eighth edge after PD fell",
               sw_rises == 1 && sw_rise_edge - pd_fall_edge == 8);
-        check("power-down: reset released on the eighteenth edge after PD fell",
-              releases == 1 && release_edge - pd_fall_edge == 18);
+        check("power-down: reset released on the nineteenth edge after PD fell",
+              releases == 1 && release_edge - pd_fall_edge == 19);
         check("power-down: VMCU at least 1.0 V at release", releases == 1 && vmcu_at_release >= VMCU_MIN);
 
         // PD pulse of one clock cycle
@@ -217,8 +217,8 @@ module logic_tb;
               sw_falls == 1 && sw_fall_edge - reset_edge == 1);
         check("pd pulse: switch closed on the eighth edge after PD fell",
               sw_rises == 1 && sw_rise_edge - pd_fall_edge == 8);
-        check("pd pulse: reset released on the eighteenth edge after PD fell",
-              releases == 1 && release_edge - pd_fall_edge == 18);
+        check("pd pulse: reset released on the nineteenth edge after PD fell",
+              releases == 1 && release_edge - pd_fall_edge == 19);
         check("pd pulse: VMCU below 1.0 V before the switch closed again",
               sw_rises == 1 && vmcu_at_close < VMCU_MIN);
         check("pd pulse: VMCU at least 1.0 V at release", releases == 1 && vmcu_at_release >= VMCU_MIN);

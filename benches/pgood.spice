@@ -49,8 +49,10 @@ XLOADR  pg_rise  0 0 vdd_rise vdd_rise next_rise sky130_fd_sc_hd__inv_1
 .control
 save vdd pg chk xdut.ref vdd_rise pg_rise
 * A 10 ns step limit reads every figure within 1 mV of a 2.5 ns run, at half
-* the time of a fixed 5 ns step.
-tran 5n 86u 0 10n
+* the time of a fixed 5 ns step. Every source starts at 0 V, so the run starts
+* from that state with no operating point. Newton's search for it from zero
+* overflowed a poly resistor's power term in one mismatch sample.
+tran 5n 86u 0 10n uic
 
 .include $ROOT/benches/pgood_measure.spice
 .endc

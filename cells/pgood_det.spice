@@ -22,11 +22,12 @@ XRTOP1  VDD DT1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=653
 XRTOP2  DT1 DT2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=653
 XRTOP3  DT2 DT3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=653
 XRTOP4  DT3 DIV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=653
-XRBOT   DIV HYS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=81
-XRHYS   HYS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=101
-* Shorting XRHYS while PG is high moves DIV from 0.065 to 0.030 of VDD,
-* which sets the hysteresis as a resistor ratio. XNCB below closes the short
-* to VSS while CHK is low.
+XRBOT   DIV HYS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRHYS   HYS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=157
+* Shorting XRHYS while PG is high moves DIV from 0.065 to 0.0095 of VDD,
+* which sets the hysteresis as a resistor ratio. The falling threshold sits
+* about 90 mV under the check level, which leaves room for the rail's decay
+* after the load check. XNCB below closes the short to VSS while CHK is low.
 XNHYS   HYS PG NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
@@ -93,9 +94,9 @@ XCPG    PG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * thresholds. HYS charges up from VSS with nothing stored on it, so the check
 * never kicks DIV past its new level. A switch that joined a charged node to
 * DIV tripped PG with the rail 40 mV above the check level.
-XRCHK   NS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=158
+XRCHK   NS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=468.6
 * Narrow, so the falling CHKB couples little into HYS. Its few kOhm beside
-* 550 kOhm of XRBOT move the falling threshold by under 0.5 mV.
+* 140 kOhm of XRBOT move the falling threshold by under 1 mV.
 XNCB    NS CHKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1 um long inverter to keep its off leakage at pA
 XPCI    CHKB CHK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -12,9 +12,10 @@ module sequencer (
 );
 
     localparam logic [3:0] SWITCH_COUNT  = 4'd5;
+    localparam logic [3:0] CHECK_COUNT   = 4'd12;
     localparam logic [3:0] RELEASE_COUNT = 4'd15;
 
-    logic       reset_meta, reset_n;
+    logic       reset_meta, reset_n, release_pending;
     logic       pd_meta, pd_sync;
     logic [3:0] count;
     logic       clock_enable, gated_clock;
@@ -33,10 +34,9 @@ module sequencer (
 
     // Wait and load test
     // The count starts two edges after PG or PD is seen, so SW_ON rises on the
-    // eighth edge and RST_N on the eighteenth, both synchroniser stages
-    // included. The count does not saturate. It wraps to zero on the release
-    // edge and stops there, because the clock gate stops the clock once RST_N
-    // is high, which also holds RST_N.
+    // eighth edge. The count does not saturate. It wraps to zero on the
+    // eighteenth edge, which sets release_pending, and RST_N rises on the
+    // nineteenth. The clock gate then stops the clock, which also holds RST_N.
     always_ff @(posedge gated_clock or negedge reset_n)
         if (!reset_n)     count <= '0;
         else if (pd_sync) count <= '0;
@@ -44,24 +44,28 @@ module sequencer (
 
     always_ff @(posedge gated_clock or negedge reset_n)
         if (!reset_n) SW_ON <= 1'b0;
-        else          SW_ON <= (!pd_sync && count >= SWITCH_COUNT) || (SW_ON && RST_N);
+        else          SW_ON <= (!pd_sync && count >= SWITCH_COUNT) || (SW_ON && (RST_N || release_pending));
 
     always_ff @(posedge gated_clock or negedge reset_n)
-        if (!reset_n) RST_N <= 1'b0;
-        else          RST_N <= !pd_sync && count == RELEASE_COUNT;
+        if (!reset_n) {RST_N, release_pending} <= 2'b00;
+        else          {RST_N, release_pending} <= {!pd_sync && release_pending, !pd_sync && count == RELEASE_COUNT};
 
     // Load check
-    // CHECK narrows power-good's hysteresis for two cycles near the end of
-    // the load test. A loaded rail still below the check level then drops PG,
-    // which resets the sequencer with RST_N low, so a rail that would sag
-    // through the falling threshold later is never released. The starved
-    // comparator needs up to about 300 ns at 20 mV of overdrive, hence two
-    // cycles. One cycle without the check comes before the release edge, so
-    // a fall that the comparator commits to late still resets the sequencer
-    // before RST_N can rise. CHECK decodes flops that change on the same
-    // gated edge, so it moves only just after those edges, and a decoding
-    // glitch of a gate delay is far shorter than the detector can follow.
-    assign CHECK = SW_ON && (count == RELEASE_COUNT - 4'd2 || count == RELEASE_COUNT - 4'd1);
+    // CHECK narrows power-good's hysteresis for the last four cycles of the
+    // count, from the sixth to the tenth edge after the switch closed. A
+    // loaded rail still below the check level then drops PG, which resets the
+    // sequencer with RST_N low, so a rail that would sag through the falling
+    // threshold later is never released. The rail first falls as the store
+    // shares its charge with VMCU and then decays towards what the rectifier
+    // can carry, so the check is placed as late as the wake time allows. The
+    // starved comparator needs up to about 300 ns at 20 mV of overdrive. The
+    // cycle of release_pending comes without the check before the release
+    // edge, so a fall that the comparator commits to late still resets the
+    // sequencer before RST_N can rise. CHECK decodes flops that change on the
+    // same gated edge, so it moves only just after those edges, and a
+    // decoding glitch of a gate delay is far shorter than the detector can
+    // follow.
+    assign CHECK = SW_ON && count >= CHECK_COUNT;
 
     // Clock gate
     // The clock stops once reset is released, and again once PD has opened the

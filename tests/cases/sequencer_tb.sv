@@ -53,16 +53,16 @@ module sequencer_tb;
         edges(1);
         check({name, ": switch closed on edge 8"}, SW_ON == 1'b1 && RST_N == 1'b0);
         check({name, ": check low with the switch closed"}, CHECK == 1'b0);
-        edges(6);
-        check({name, ": reset held after 14 edges"}, RST_N == 1'b0 && SW_ON == 1'b1 && CHECK == 1'b0);
+        edges(5);
+        check({name, ": reset held after 13 edges"}, RST_N == 1'b0 && SW_ON == 1'b1 && CHECK == 1'b0);
+        for (index = 14; index <= 17; index = index + 1) begin
+            edges(1);
+            check($sformatf("%s: check high after %0d edges", name, index), CHECK == 1'b1 && RST_N == 1'b0 && SW_ON == 1'b1);
+        end
         edges(1);
-        check({name, ": check high after 15 edges"}, CHECK == 1'b1 && RST_N == 1'b0 && SW_ON == 1'b1);
+        check({name, ": check low, reset held after 18 edges"}, CHECK == 1'b0 && RST_N == 1'b0 && SW_ON == 1'b1);
         edges(1);
-        check({name, ": check still high after 16 edges"}, CHECK == 1'b1 && RST_N == 1'b0 && SW_ON == 1'b1);
-        edges(1);
-        check({name, ": check low, reset held after 17 edges"}, CHECK == 1'b0 && RST_N == 1'b0 && SW_ON == 1'b1);
-        edges(1);
-        check({name, ": reset released on edge 18"}, RST_N == 1'b1 && SW_ON == 1'b1 && CHECK == 1'b0);
+        check({name, ": reset released on edge 19"}, RST_N == 1'b1 && SW_ON == 1'b1 && CHECK == 1'b0);
     endtask
 
     initial begin
@@ -146,7 +146,7 @@ module sequencer_tb;
         PD = 1'b0;
         edges(4);
         check("pd pulse: reset low, switch open", SW_ON == 1'b0 && RST_N == 1'b0);
-        edges(14);
+        edges(15);
         check("pd pulse: wait restarted", SW_ON == 1'b1 && RST_N == 1'b1);
 
         check("no unknown output after reset", unknown == 0);
