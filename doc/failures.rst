@@ -322,7 +322,10 @@ part of the sag. The switch bench now reads the dip from the rail's peak.
 
 The first synthesis gave 32 cells against the budget of 30. A tie cell on the
 reset synchroniser, a saturating counter and a redundant term in the clock
-enable were removed, which gave 27 cells and 10 flip-flops.
+enable were removed, which gave 27 cells and 10 flip-flops. The later load
+check added a flip-flop for the cycle before the release edge, which gives
+30 cells and 11 flip-flops; a five-bit count that would have reached the same
+timing gave 37 to 38 cells.
 
 5.2 Flip-flops corrupted by the idle bench's step
 -------------------------------------------------
@@ -357,11 +360,11 @@ four-cycle load test ended 1 us after closing, while the rail was still
 above that threshold, and reset was released; power-good dropped some 5 us
 later and the sequence started again. Power-good low resets the sequencer,
 so no hold-off can remember the brown-out. The release now tests the loaded
-rail against a check level between the two thresholds: for the last two
-cycles of a ten-cycle load test the sequencer raises CHECK, which narrows the
-detector's hysteresis, and a rail still under the check level drops PG, which
-resets the sequencer with RST_N low, and one cycle without the check comes
-before the release edge (sections 3.6 and 5.8).
+rail against a check level between the two thresholds: near the end of the
+load test the sequencer raises CHECK, which narrows the detector's
+hysteresis, and a rail still under the check level drops PG, which resets
+the sequencer with RST_N low, and one cycle without the check comes before
+the release edge (sections 3.6, 5.8 and 5.9).
 
 5.5 Unknown logic in co-simulation
 ----------------------------------
@@ -407,7 +410,29 @@ release edge still raced: where the rail sagged through the check level
 inside the window, PG fell 8 ns after RST_N had risen. The check now lasts
 two cycles and is followed by one cycle without it, so a late fall resets the
 sequencer before the release edge and a comparator that has not committed
-returns to the normal falling threshold, 46 mV lower.
+returns to the normal falling threshold, then 46 mV lower (section 5.9 moved
+both).
+
+5.9 A check that ended before the rail settled
+----------------------------------------------
+
+The two-cycle check ended on the eighth edge after the switch closed. At ss
+and -14 dBm the short weak-RF deck released reset: the loaded rail passed the
+check level by about 1 mV while it was still decaying, and PG fell at 7.5 us,
+once the rail had reached the falling threshold 46 mV lower. After the store has shared its charge with VMCU the rail decays
+toward what the rectifier can carry with a time constant of some 2.5 us, so a
+check one cycle long at the end of a short test reads the rail early. The
+check now covers the last four cycles of the count, from the sixth to the
+tenth edge after the switch closed, release_pending adds the cycle without
+it, and RST_N rises on the eleventh edge after closing, the nineteenth after
+PG rose. The falling threshold was lowered by shortening XRBOT and lengthening
+XRHYS and XRCHK, with the rising threshold and the check level kept, so it
+sits about 90 mV under the check level and leaves room for the rail's decay
+after the check. The short weak-RF deck at -14 dBm then released nothing at
+tt, ss and ff (PG fell during the check each time), -13 dBm released once at
+5.5 us and held VMCU at 1.33, 1.33 and 1.24 V (signoff sim on the tree of
+commit 89934b0), and the detector's bench reads a falling threshold of 1.052 V
+at ss, 3 sigma, and a check margin of 103 mV at ff, 3 sigma (same tree).
 
 6. Real-number model
 ====================
