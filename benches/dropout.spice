@@ -8,9 +8,11 @@ GALUX drop-out, RF lost after reset release
 .param c_mcu    = 9.4p
 .param r_mcu    = 100k
 .param t_clock  = 250n
-.param t_rf_off = 7u
+* The RF goes at 8.5 us, after the 8 us that the wake row allows for the
+* release, and the run ends 5 us later.
+.param t_rf_off = 8.5u
 .param t_edge   = 20n
-.param t_stop   = 12u
+.param t_stop   = 13.5u
 
 .include $ROOT/cells/galux.spice
 .include $ROOT/benches/sequencer_logic.spice

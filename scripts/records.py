@@ -157,10 +157,10 @@ PLANS = {
         "config": "benches/records.toml",
         "title": "Drop-out Runs of the Macro",
         "about": (
-            "The wake bench at -10 dBm of available power with the RF switched off at 7 us, after "
+            "The wake bench at -10 dBm of available power with the RF switched off at 8.5 us, after "
             "reset release, in benches/dropout.spice. The source's envelope falls linearly to zero "
-            "over 20 ns (about nine RF cycles) from 7 us, and the run ends at 12 us. RST_N, PGOOD and "
-            "SW_ON fall where they cross half of VDD, and the times are counted from 7 us."),
+            "over 20 ns (about nine RF cycles) from 8.5 us, and the run ends at 13.5 us. RST_N, PGOOD and "
+            "SW_ON fall where they cross half of VDD, and the times are counted from 8.5 us."),
         "summary": "dropout",
         "steps": [
             ("dropout", "tt,ss,ff", [], None, DROPOUT_FIGURES),
