@@ -20,7 +20,7 @@ ifneq ($(filter pce,$(MAKECMDGOALS)),)
   endif
 endif
 
-.PHONY: typ pce wake match sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf dropout crosscheck layout pex model clean
+.PHONY: typ pce wake match sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf dropout crosscheck plot_wake layout pex model clean
 
 # ------------------------------------------------------------------------------
 # Sequencer cell netlist
@@ -76,6 +76,12 @@ RECORD_JOBS ?= 4
 weak_rf dropout crosscheck: build/sequencer.spice build/sequencer.vvp
 	$(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
+
+# The datasheet's wake plot, from the wake deck at tt with its nodes written
+plot_wake: build/sequencer.spice build/sequencer.vvp
+	$(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
+	signoff sim benches/records.toml wake_plot --corner tt -j 1 --out build/records/wake_plot
+	$(PYTHON) scripts/plot_wake.py build/records/wake_plot/spec/wake_plot/tt/wake.txt doc/plots/wake_tt.png
 
 # The sweep's record and plot put the model fitted at each corner beside it.
 MODEL_PARAMS := $(foreach corner,$(CORNERS),build/model/galux_$(corner).params)

@@ -16,11 +16,16 @@ with it for system and logic simulation.
 
 The rectifier core is drawn (``layout/rectifier_core.tcl``), and every figure
 of the core below comes from its extracted netlist; the other blocks are
-simulated as their schematics, the sequencer as its kit cells. Unless a
-section names another run, the figures come from the CI run of ``make test``
-on commit 95d3b5a, which ran ``signoff run`` on ``signoff/galux.toml`` and on
-``signoff/rectifier_core.toml``; the rows that the CI run of commit 5b2989c
-also judged gave the same figures in both.
+simulated as their schematics. In the whole-macro decks (wake, clamp, weak
+RF, drop-out) the sequencer is its synthesised gate netlist run as logic in
+Icarus inside ngspice, received and driven by kit cells on the rail; in the
+early, idle and switch-level decks it is the same netlist as kit transistor
+cells. Unless a section names another run, the figures come from the CI run
+of ``make test`` on commit d676c2c on two cores, which ran ``signoff run`` on
+``signoff/galux.toml`` and on ``signoff/rectifier_core.toml``. The eight-core
+CI run of commit 89934b0 has the same circuits and benches; it gave the same
+verdicts, and the same figures on the rows whose figures were compared
+(oxide, oxide_m10 and peak_pce).
 
 2. Pins
 =======
@@ -60,7 +65,7 @@ The capacitance on VMCU shares the storage charge when the switch closes. In a
 hand run of the switch bench at tt with 47 pF of storage at 1.5 V fed by
 15 uA, the rail fell to 1.398 V with 10 pF on VMCU, 1.299 V with 15 pF and
 1.217 V with 20 pF and 1.088 V with 30 pF. With 30 pF the rail falls through
-the static falling threshold of power-good (about 1.19 V at tt), power-good
+the static falling threshold of power-good (about 1.15 V at tt), power-good
 drops and the wake-up sequence repeats. The limit of 0.2 keeps the lowest
 rail near 1.4 V at tt. The wake and clamp benches load VMCU with 9.4 pF.
 
@@ -80,7 +85,8 @@ and 100 kOhm on VDD and no clamp. Input power is the available power of the
 50 Ohm source, and PCE is the load power over the power delivered to the RF
 pins. They come from ``make sweep``, ``signoff sim`` runs on the extraction
 of the drawn core on the tree of commit e713473 (the bench records, section
-14). Their -15 dBm rows equal the CI run's to the digits shown.
+14). Their -15 dBm rows are within 0.1 points of the CI run's pce bench
+(69.16, 78.15 and 52.98 % at tt, ss and ff), which settles fewer cycles.
 
 ======  =========  ========  ========  ===========  ========  ===========
 Corner  Pin (dBm)  VDD (V)   PCE (%)   Pins (uW)    G2 (V)    Oxide (V)
@@ -131,9 +137,9 @@ corner (section 6).
 ======  =================  ==================  ==================  ==============
 Corner  Sensitivity (dBm)  DR, sweep (dB)      DR, model (dB)      Peak PCE (%)
 ======  =================  ==================  ==================  ==============
-tt      -15.48             17.18               16.94               75.2
-ss      -15.66             13.88               12.59               80.8
-ff      -14.65             8.01                8.04                68.8
+tt      -15.48             17.18               16.84               75.2
+ss      -15.66             13.88               12.51               80.8
+ff      -14.65             8.01                8.02                68.8
 ======  =================  ==================  ==================  ==============
 
 4.3 PCE against load
@@ -172,14 +178,18 @@ The rail and housekeeping figures are listed below.
 ====================================================  =======  =======  =======
 Figure                                                tt       ss       ff
 ====================================================  =======  =======  =======
-Highest rail from a 0 V start at 0 dBm, PD high (V)   1.823     1.873     1.735
-Settled rail at 0 dBm (V)                             1.801     1.850     1.716
+Highest rail from a 0 V start at 0 dBm, PD high (V)   1.823    1.874    1.736
+Settled rail at 0 dBm (V)                             1.801    1.851    1.716
 Clamp knee at 0.25 mA, clamp alone (V)                1.843    1.895    1.758
 Clamp loop phase margin, worst of the sweep (deg)     78.5     78.9     79.0
-Power-good rising threshold, 3 sigma high (V)         1.357    1.371    1.321
-Power-good falling threshold, 3 sigma low (V)         1.119    1.106    1.102
-Power-good hysteresis, 3 sigma low (mV)               78.4     80.0     76.4
-Power-good falling delay, highest sample (us)         0.133    0.199    0.072
+Power-good rising threshold, 3 sigma high (V)         1.357    1.371    1.322
+Power-good falling threshold, 3 sigma low (V)         1.069    1.052    1.055
+Power-good hysteresis, 3 sigma low (mV)               120.5    122.9    117.5
+Power-good falling delay, highest sample (us)         0.151    0.228    0.079
+Check level with CHECK high, no mismatch (V)          1.241    1.246    1.208
+Check level over the falling threshold, 3 sigma (mV)  120.1    135.6    103.2
+Rising threshold over the check level, 3 sigma (mV)   33.1     34.3     31.6
+CHECK to PG low, 20 mV under the check level (ns)     227.9    346.0    134.8
 Load switch drop at 18 uA (mV)                        2.3      20.1     1.6
 Load switch off leakage (nA)                          0.006    0.002    1.6
 ====================================================  =======  =======  =======
@@ -188,20 +198,25 @@ The rail and clamp figures come from the clamp and clampac benches, the
 thresholds from the pgood bench with 30 mismatch samples, and the switch
 figures from the switch bench at each corner's rail (1.5 V, 1.0 V and 1.8 V).
 The power-good thresholds are read on 0.3 V/us ramps, so they include the
-comparator's delay. Each corner's temperature holds: 27 C at tt, 0 C at ss
-and 70 C at ff.
+comparator's delay. The check level is the detector's falling threshold
+while the sequencer holds CHECK high, read on a slow ramp; its margins are
+taken against the fast-ramp falling threshold and the slow rising
+threshold of the same sample, and the delay row is the 3 sigma high of
+CHECK rising to PG falling with the rail 20 mV under the check level. Each
+corner's temperature holds: 27 C at tt, 0 C at ss and 70 C at ff.
 
 At 1.5 V and a 4 MHz clock the detector, the clamp and the sequencer draw
-the currents below with PD held and the switch open (idle bench), which is
-more than once reset is released.
+the currents below (idle bench), in whichever of its two states draws
+more: released with the clock gated at tt and ss, powered down with the
+switch open at ff.
 
 ==================  =======  =======  =======
 Current (uA)        tt       ss       ff
 ==================  =======  =======  =======
-Power-good          0.473    0.387    0.674
-Clamp               0.649    0.281    4.513
-Sequencer           0.083    0.078    0.296
-Total               1.205    0.746    5.483
+Power-good          0.475    0.391    0.675
+Clamp               0.648    0.281    4.513
+Sequencer           0.160    0.248    0.296
+Total               1.283    0.920    5.484
 ==================  =======  =======  =======
 
 The specification's idle limit of 1.8 uA holds at tt. At ff and 70 C the
@@ -219,25 +234,35 @@ times below are from RF onset.
 ============================  =======  =======  =======
 Figure                        tt       ss       ff
 ============================  =======  =======  =======
-Power-good (us)               1.964    2.600    1.599
-Reset release (us)            4.752    5.502    4.502
+Power-good (us)               1.955    2.589    1.591
+Reset release (us)            6.504    7.254    6.253
 Reset assertions to 10 us     0        0        0
-VMCU at 10 us (V)             1.648    1.695    1.545
-Highest PGOOD before PG       0.121    0.134    0.112
-Highest RST_N before PG       0.0008   0.0015   0.0007
+VMCU at 10 us (V)             1.649    1.696    1.546
+Highest PGOOD before PG       0.085    0.139    0.043
+Highest RST_N before PG       0.0006   0.0020   0.0004
 ============================  =======  =======  =======
 
-The last two rows are fractions of VDD, taken once VDD exceeds 0.5 V and up
-to 5 ns before PGOOD's final edge crosses 0.2 of VDD. The PGOOD row reads the
-foot of that edge at every corner; before it PGOOD peaks at 0.085 of VDD
-(0.72 us, VDD at 0.60 V) in the plot's run. Below 0.5 V of VDD the kit cells are not defined and RST_N may
-follow the rail to about 0.14 V; the switch is open then.
+The last two rows come from the early bench, which keeps the sequencer's
+transistor cells: the detector, reset_hold, the sequencer and the switch on a
+rail charged from 0 V through 30 kOhm into 47 pF, with no RF. They are
+fractions of VDD, taken once VDD exceeds 0.5 V and up to 5 ns before
+PGOOD's final edge crosses 0.2 of VDD, so the PGOOD row reads the foot of
+that edge. Below 0.5 V of VDD the kit cells are not defined and RST_N may
+follow the rail to about 0.14 V; the switch is open then. The recorded
+cross-check of the co-simulated and the transistor sequencer in the wake
+deck (``make crosscheck``, the bench records, section 18) gave release times
+within 2 ns, VMCU at 10 us within 0.7 mV and the rail at release within
+7.4 mV at every corner.
 
 The sequencer closes the switch on the eighth clock edge after power-good,
-counting its two synchroniser stages, and releases RST_N four edges later
-once power-good has held with the load on. A power-down request drops RST_N
-on the first edge after its synchroniser and opens the switch one edge later.
-Loss of power-good drops both at once.
+counting its two synchroniser stages. From the fourteenth to the eighteenth
+edge it raises CHECK, which narrows power-good's hysteresis to the check
+level of section 4.5, so that a loaded rail still under that level drops
+power-good and resets the sequencer with RST_N low. One cycle without the
+check follows, and RST_N rises on the nineteenth edge, eleven edges
+(2.75 us at 4 MHz) after the switch closed. A power-down request drops RST_N
+on the first edge after its synchroniser and opens the switch one edge
+later. Loss of power-good drops both at once.
 
 .. image:: plots/wake_tt.png
 
@@ -277,20 +302,21 @@ switch cycles with reset held, as the plan intended.
 5.2 Drop-out
 ------------
 
-With RF switched off at 7 us, after release at -10 dBm, the rail falls on
+With RF switched off at 8.5 us, after release at -10 dBm, the rail falls on
 the storage capacitor into the MCU's 100 kOhm until power-good drops, which
-asserts reset and opens the switch at once (``make dropout``, the bench
-records, section 17). The rail falls at 0.36 to 0.48 V/us, faster than the
-0.3 V/us of the detector's delay budget, and reset is asserted while VMCU
-is still above 1.13 V at every corner, so the MCU is held in reset while its
-supply is valid. SW_ON opened with RST_N at every corner.
+asserts reset and opens the switch at once (``make dropout`` on the tree of
+commit 6d160d8, the bench records, section 17). The rail falls at 0.35 to
+0.47 V/us, faster than the 0.3 V/us of the detector's delay budget, and
+reset is asserted while VMCU is still above 1.09 V at every corner, so the
+MCU is held in reset while its supply is valid. SW_ON opened with RST_N at
+every corner.
 
 ======  ====================  ======================  ======================
 Corner  RF off to RST_N (us)  VDD at RST_N fall (V)   VMCU at RST_N fall (V)
 ======  ====================  ======================  ======================
-tt      1.18                  1.157                   1.155
-ss      1.53                  1.145                   1.143
-ff      0.85                  1.137                   1.136
+tt      1.33                  1.110                   1.108
+ss      1.71                  1.096                   1.094
+ff      0.97                  1.093                   1.092
 ======  ====================  ======================  ======================
 
 6. Real-number model

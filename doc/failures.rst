@@ -419,20 +419,30 @@ both).
 The two-cycle check ended on the eighth edge after the switch closed. At ss
 and -14 dBm the short weak-RF deck released reset: the loaded rail passed the
 check level by about 1 mV while it was still decaying, and PG fell at 7.5 us,
-once the rail had reached the falling threshold 46 mV lower. After the store has shared its charge with VMCU the rail decays
-toward what the rectifier can carry with a time constant of some 2.5 us, so a
-check one cycle long at the end of a short test reads the rail early. The
-check now covers the last four cycles of the count, from the sixth to the
-tenth edge after the switch closed, release_pending adds the cycle without
-it, and RST_N rises on the eleventh edge after closing, the nineteenth after
-PG rose. The falling threshold was lowered by shortening XRBOT and lengthening
-XRHYS and XRCHK, with the rising threshold and the check level kept, so it
-sits about 90 mV under the check level and leaves room for the rail's decay
-after the check. The short weak-RF deck at -14 dBm then released nothing at
-tt, ss and ff (PG fell during the check each time), -13 dBm released once at
-5.5 us and held VMCU at 1.33, 1.33 and 1.24 V (signoff sim on the tree of
-commit 89934b0), and the detector's bench reads a falling threshold of 1.052 V
-at ss, 3 sigma, and a check margin of 103 mV at ff, 3 sigma (same tree).
+once the rail had reached the falling threshold 46 mV lower. After the store
+has shared its charge with VMCU the rail decays toward what the rectifier can
+carry with a time constant of some 2.5 us, so a check that ends 2 us after
+closing reads the rail early. The check now covers the last four cycles of the
+count, from the sixth to the tenth edge after the switch closed,
+release_pending adds the cycle without it, and RST_N rises on the eleventh
+edge after closing, the nineteenth after PG rose. The falling threshold was
+lowered by shortening XRBOT and lengthening XRHYS and XRCHK, with the rising
+threshold and the check level kept, so it sits about 90 mV under the check
+level and leaves room for the rail's decay after the check. The short weak-RF
+deck at -14 dBm then released nothing at tt, ss and ff (PG fell during the
+check each time), and at -13 dBm it released once at 5.5 us and held VMCU at
+1.33, 1.33 and 1.24 V (signoff sim on the working tree that became commit
+89934b0). The detector's bench on that tree reads a falling threshold of 1.052
+V at ss and a check margin of 103 mV at ff, both at 3 sigma.
+
+5.10 Drop-out deck that cut the RF before the release
+-----------------------------------------------------
+
+The drop-out deck switched the RF off at 7 us. With the longer load test of
+section 5.9 reset is released at 7.25 us at ss (``make dropout`` on the tree
+of commit d676c2c), so the ss run stopped on its own check that RST_N had
+risen before the RF went. The RF now goes at 8.5 us, after the 8 us that the
+wake row allows, and the run ends 5 us later.
 
 6. Real-number model
 ====================
