@@ -30,7 +30,7 @@ Xdn4    dn3    SW_ON VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
 
 * Miller capacitor, top plate on the gate
 * About 0.29 pF. With 10 pF on VMCU the supply reaches 1.3 V about 0.7 us after
-* SW_ON rises at tt, inside the four-cycle load test.
+* SW_ON rises at tt, before the load check begins six cycles after SW_ON.
 Xmiller gate VMCU sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Estimated wire loads

@@ -13,40 +13,42 @@ make targets. Each entry says what was run and on which netlist.
 2. Run times
 ============
 
-The CI run of commit 95d3b5a (a fresh clone with ``shared`` beside it,
-``CI=true bash .ci/run``) took 2902 s on 8 cores and ended SIGNOFF OPEN for
-``signoff/galux.toml`` and SIGNOFF PASS for ``signoff/rectifier_core.toml``.
-Its log gives the time of each bench run from the run folders' file times,
-which is wall time: it exceeds the CPU time while more runs than cores share
-the machine.
+The CI run of commit 89934b0 on eight cores and that of commit d676c2c on
+two (``taskset -c 0,1``), each in a fresh clone with ``shared`` beside it and
+``CI=true bash .ci/run``, ended SIGNOFF OPEN for ``signoff/galux.toml`` and
+SIGNOFF PASS for ``signoff/rectifier_core.toml``. The two commits hold the
+same circuits and benches; d676c2c counts each fault's reruns once in the
+log's total and starts the weak-RF runs before the short project rows. The
+log gives the time of each bench run from the run folders' file times,
+which is wall time: it exceeds the CPU time while more runs than cores
+share the machine. The eight-core figures below count each fault's reruns
+once, as the later reader does; that run's own log printed 9482 s, with
+each fault's whole rerun counted beside its runs.
 
-=========================  ======  ===================
-Bench                      Runs    Seconds per run
-=========================  ======  ===================
-wake                       3       1968 to 2176
-clamp                      3       1350 to 1484
-model                      3       355 to 380
-model, circuit fault       3       333 to 356
-pce (galux)                10      213 to 325
-pce (core)                 3       304 to 329
-pgood                      90      13 to 23
-pgood, hysteresis fault    90      13 to 21
-idle                       3       149 to 185
-flow                       1       72
-logic                      1       26
-logic, logic fault         1       48
-clampac                    3       under 1
-switch                     3       about 1
-=========================  ======  ===================
+==================================================  =====  ==========  ===========  ===========
+Bench                                               Runs   Budget (s)  8 cores (s)  2 cores (s)
+==================================================  =====  ==========  ===========  ===========
+wake                                                3      1200        1265         1521
+weak-RF row                                         3      1200        1245         1211
+clamp                                               3      750         837          838
+pce, galux and the core's own configuration         10     2000        1088         1104
+pgood, nominal and 30 samples a corner              93     1400        823          815
+model and its two faults' reruns                    9      1500        2334         3232
+early, idle, switch, clampac, logic, flow, faults   19     950         777          765
+total                                               140    9000        8369         9486
+==================================================  =====  ==========  ===========  ===========
 
-The wake runs hold the run back: the longest, at tt, took 2176 s, against
-1385 to 1451 s in the CI run of commit e713473 and 1255 to 1315 s in that
-of commit 5b2989c. The circuits did not change between those runs; the
-model bench, its fault's reruns and the flow share the cores with them now,
-and every ngspice run is slower with all cores loaded. The bench runs add up
-to about 19,900 s, more than 8 cores give in 30 minutes, so the 30-minute
-aim is missed and listed. The model bench ran six times, its fault's reruns
-included, for 2133 s in all.
+The eight-core run took 1566 s: 1034 s of spec runs, then 512 s of faults,
+in which signoff gives each of the four faults two cores, so each model
+fault reruns its three corners in two rounds of about 256 s. Its longest
+runs were the wake runs (413 to 430 s) and the weak-RF runs (411 to 417 s),
+which started only at about 600 s behind the other rows; d676c2c lists them
+first. The two-core run took 4052 s, with 7902 s of user CPU time; its wake
+runs took 413 to 556 s and the model fault's reruns up to 507 s, because the
+two sign-off runs and the four faults' reruns share the two cores. No run
+exceeded 600 s in either. The model bench, at 250 to 280 s a run with
+every core loaded, runs nine times, and its drive's long settling below
+1 V of amplitude is most of it; that settling is set by the core's bleeds.
 
 3. Start offsets of the pce bench
 =================================
@@ -149,20 +151,23 @@ The sequencer drew 0.086 uA after release and 0.086 uA with PD held, against
 8. Wake waveform at tt
 ======================
 
-A copy of the wake deck that also writes VDD, VMCU, PGOOD and RST_N by
-wrdata ran through ``signoff sim`` at tt on the tree of commit 24bbab6 (the
-extracted core behind the retuned network), and ``scripts/plot_wake.py``
-drew the datasheet's plot from it. It printed power-good at 1.964 us, reset
-release at 4.752 us and VMCU at 1.649 V at 10 us.
+``make plot_wake`` ran the wake deck with a second control block that
+writes VDD, VMCU, PGOOD and RST_N by wrdata (``benches/wake_plot.spice``)
+through ``signoff sim`` at tt on the tree of commit 6d160d8 (the extracted
+core behind the tuned network, the sequencer co-simulated as logic), and
+``scripts/plot_wake.py`` drew the datasheet's plot from it. It printed
+power-good at 1.955 us, reset release at 6.504 us and VMCU at 1.649 V at
+10 us, as the CI run of commit d676c2c did.
 
-- PGOOD peaks at 0.085 of VDD at 0.72 us (VDD 0.60 V) before its edge, and
-  reads 0.120 of VDD on the foot of that edge, which is what pg_early_frac
-  takes. RST_N stays below 0.001 of
-  VDD once VDD exceeds 0.5 V. Below 0.5 V of VDD, RST_N rises to about
-  0.14 V at 0.35 us, while the kit cells are not yet defined; the switch is
-  open then, so the MCU is not supplied.
-- VDD falls from 1.71 V to about 1.51 V when the switch closes near 4 us, and
-  recovers to 1.65 V by 6 us.
+- PGOOD peaks at 0.062 of VDD at 0.72 us (VDD 0.61 V) before its edge.
+  RST_N stays below 0.0005 of VDD once VDD exceeds 0.5 V. Below 0.5 V of
+  VDD, RST_N rises to about 0.11 V at 0.29 us, while the kit cells are not
+  yet defined; the switch is open then, so the MCU is not supplied.
+- SW_ON rises on the eighth clock edge, at about 3.75 us, eleven edges
+  before the release; VMCU follows from about 3.9 us. VDD falls from 1.70 V
+  to 1.52 V at 4.39 us and recovers to 1.65 V by 6 us. The load check runs
+  from about 5.25 to 6.25 us, and reset is released at 6.50 us with the
+  rail at 1.65 V.
 
 9. PCE of the extracted core against input power
 ================================================
@@ -360,8 +365,27 @@ at both corners (the design failures, section 5.4). The record is below.
 ============
 
 ``make dropout`` ran the whole macro at -10 dBm with the RF switched off at
-7 us, after release, at tt, ss and ff. RST_N fell with VDD at 1.137 to
-1.157 V, 0.85 to 1.53 us after the RF was lost, and SW_ON opened with it.
-The record is below.
+8.5 us, after release, at tt, ss and ff, on the tree of commit 6d160d8. RST_N
+fell with VDD at 1.093 to 1.110 V, 0.97 to 1.71 us after the RF was lost,
+and SW_ON opened with it. With the RF off at 7 us, as before, the ss run
+stopped on its own check, because reset is now released at 7.25 us there
+(the design failures, section 5.10). The uncommitted changes that the
+record names were edits of the datasheet and the design failures. The
+record is below.
 
 .. include:: records/dropout.rst
+
+18. Co-simulated against transistor sequencer
+=============================================
+
+``make crosscheck`` ran the wake deck at tt, ss and ff once with the
+sequencer co-simulated as logic and once as kit transistor cells, the first
+step on commit d676c2c and the second on commit c0f9981, between which the
+circuit and the decks did not change. The release times agree within 2 ns,
+VMCU at 10 us within 0.7 mV and the rail at release within 7.4 mV at every
+corner, inside one clock period and 10 mV. The RF step of the whole-macro
+decks stayed at 40 ps when the sequencer became logic, so no halved-step run
+was needed for it. The uncommitted changes that the record names were edits
+of the datasheet and the design failures. The record is below.
+
+.. include:: records/crosscheck.rst

@@ -266,10 +266,11 @@ later. Loss of power-good drops both at once.
 
 .. image:: plots/wake_tt.png
 
-The plot is from a copy of the wake deck at tt that also writes the four
-nodes by wrdata, run through ``signoff sim`` on the tree of commit 24bbab6
-and drawn by ``scripts/plot_wake.py`` (the bench records, section 8). It was
-not run by CI.
+The plot is from the wake deck at tt with a second control block that
+writes the four nodes (``benches/wake_plot.spice``), run by ``make
+plot_wake`` through ``signoff sim`` on the tree of commit 6d160d8 and drawn
+by ``scripts/plot_wake.py`` (the bench records, section 8). Its figures
+equal the CI run's wake deck at tt. It was not run by CI.
 
 5.1 Weak RF
 -----------
@@ -342,19 +343,20 @@ run as their schematics at DC and on slow ramps, and their idle currents at
 0.1 uA, is left out. ``make model CORNER=tt`` repeats the fit at one corner.
 
 The fitted parameters at 1.25 V of amplitude and the block levels are
-listed below, from the runs of the bench records, section 13.
+listed below, from the model bench's runs in the CI run named in section 1.
 
 =====================================  ==============  ==============  ==============
 Parameter                              tt              ss              ff
 =====================================  ==============  ==============  ==============
-Effective threshold Vth (V)            0.104           0.074           0.114
-Series resistance Rs (kOhm)            8.46            11.79           7.42
-Reverse leakage Ileak (uA)             4.40            2.00            9.01
-kappa                                  0.834           0.888           0.763
-Input capacitance Cin (fF)             69.9            73.5            66.7
+Effective threshold Vth (V)            0.105           0.074           0.114
+Series resistance Rs (kOhm)            8.44            11.80           7.42
+Reverse leakage Ileak (uA)             4.40            2.00            9.06
+kappa                                  0.835           0.888           0.761
+Input capacitance Cin (fF)             70.0            73.5            66.8
 Clamp knee (V)                         1.706           1.765           1.602
 Clamp slope (Ohm)                      681             651             771
-Power-good rising, falling (V)         1.276, 1.194    1.283, 1.199    1.242, 1.162
+Power-good rising, falling (V)         1.276, 1.151    1.283, 1.156    1.242, 1.118
+Power-good check level (V)             1.241           1.246           1.208
 Switch on-resistance (Ohm)             129             143             117
 =====================================  ==============  ==============  ==============
 
@@ -370,10 +372,15 @@ same runs.
 ======  ===================  ======================  ===========  ============  ==============
 Corner  Model at -15 dBm     Transistors             Error (%)    DR (dB)       Peak PCE (%)
 ======  ===================  ======================  ===========  ============  ==============
-tt      1.0564 V, 69.2 %     1.0538 V, 69.2 %        0.25         16.95         75.1
-ss      1.0834 V, 78.3 %     1.0762 V, 78.2 %        0.67         12.59         80.4
-ff      0.9405 V, 53.3 %     0.9402 V, 53.0 %        0.03         8.03          68.3
+tt      1.0561 V, 69.2 %     1.0536 V, 69.1 %        0.24         16.84         75.2
+ss      1.0821 V, 78.2 %     1.0760 V, 78.1 %        0.57         12.51         80.2
+ff      0.9408 V, 53.3 %     0.9400 V, 53.0 %        0.08         8.02          68.3
 ======  ===================  ======================  ===========  ============  ==============
+
+The model's highest rail at 0 dBm with the switch open, set by the fitted
+clamp, is 1.794, 1.843 and 1.708 V at tt, ss and ff. A project row holds it
+to the clamp row's 1.95 V, so that a clamp whose knee has moved fails a
+figure of the model.
 
 The model's dynamic range is read only over the points of its sweep whose
 pin amplitude lies between the fitted knots, -28 to -5 dBm available at tt
@@ -388,25 +395,27 @@ which ``make model CORNER=tt`` writes.
 
 The rectifier's gate oxides see more than the design budget of 2.0 V from
 about -12.5 dBm up. The highest available input power at which every oxide
-of the core stays within 2.0 V, read from the sweep (section 4.1) by linear
-interpolation, is listed below, with the oxide reading at -10 dBm, the wake
-level, and at 0 dBm with the clamp in place (clamp bench).
+of the bare core stays within 2.0 V, read from the sweep (section 4.1) by
+linear interpolation, is listed below, with the oxide reading of the whole
+macro at -10 dBm from RF onset (wake bench, the clamp and the load in
+place) and at 0 dBm with the switch open (clamp bench).
 
 ======  ======================  ==================  ==================
 Corner  Highest safe Pin (dBm)  Oxide at -10 dBm    Oxide at 0 dBm,
                                 (V)                 clamped (V)
 ======  ======================  ==================  ==================
-tt      -12.5                   2.71                3.30              
-ss      -12.5                   2.71                3.40              
-ff      -12.1                   2.59                3.11              
+tt      -12.5                   2.42                3.30
+ss      -12.5                   2.50                3.40
+ff      -12.1                   2.29                3.11
 ======  ======================  ==================  ==================
 
-Above that power the core works, with the rows of the specification met,
-but its oxides are stressed beyond the budget. Three recorded attempts did
-not bring the -10 dBm point within 2.0 V, because the rail itself reaches
-1.86 to 1.95 V there (the design failures, section 1.10), and the oxide row
-at 0 dBm stays open. At 0 dBm the clamp bench also reads 3.26 V at ss, 70 C
-with low passives (crossing record).
+Above that power the core works, with the rows of the specification met, but
+its oxides are stressed beyond the budget. Three recorded attempts did not
+bring the -10 dBm point of the bare core within 2.0 V, because its rail
+reaches 1.86 to 1.95 V there (the design failures, section 1.10); in the
+macro the load and the clamp hold the rail near 1.7 V and the oxides still
+see 2.29 to 2.50 V. Both oxide rows stay open. At 0 dBm the clamp bench also
+reads 3.26 V at ss, 70 C with low passives (crossing record).
 
 At ff and 70 C the clamp's knee falls to 1.758 V at 0.25 mA (clampac bench),
 which is the top of the rail there. With the rail held at 1.8 V, the top of

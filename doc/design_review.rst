@@ -324,16 +324,24 @@ so.
        cycles from fitted starts (72 to 89 s a run), the pgood bench carries
        one fast-rise copy (8 s a sample), and the model bench settles each
        amplitude for as long as it needs (230 to 270 s).
-     - The CI log's bench times and total; the two-core time in the README;
-       ``make crosscheck``.
+     - The CI log's bench times and total: 8369 s on eight cores (commit
+       89934b0, 1566 s whole, over the 20 minutes aimed at) and 9486 s of
+       wall time on two (commit d676c2c, 4052 s whole); ``make crosscheck``
+       (the bench records, sections 2 and 18). The eight-core time stays
+       listed as ci_time.
    * - DR-25
      - At -14 dBm RST_N was released and asserted again five to six times
        in 40 us.
      - function
      - CHECK from the sequencer narrows power-good's hysteresis to a check
-       level for the last two cycles of a ten-cycle load test; a loaded rail
-       under it drops PG, which resets the sequencer with RST_N low.
-     - Rows weak_rf_held and weak_rf_once at every corner; ``make weak_rf``.
+       level from the sixth to the tenth clock edge after the switch
+       closed; a loaded rail under it drops PG, which resets the sequencer
+       with RST_N low. One cycle without the check follows, and reset is
+       released on the eleventh edge after closing (the design failures,
+       sections 5.8 and 5.9).
+     - Rows weak_rf_held and weak_rf_once at every corner, met in the CI
+       runs of commits 89934b0 and d676c2c; ``make weak_rf`` (the bench
+       records, section 16).
    * - DR-26
      - The circuit fault that must move a figure of the model was not
        caught.
@@ -360,11 +368,13 @@ so.
      - No load test of power-good alone can both hold at -14 dBm and meet
        the 8 us wake row.
      - blocks a row
-     - The check level sits 46 mV above the static falling threshold at
-       every corner, set by resistor ratios (pgood bench: check_margin_mv
-       of 73.5, 86.2 and 59.8 mV against the fast-ramp falling threshold at
-       3 sigma at tt, ss and ff). The load test adds six cycles, 1.5 us, to
-       the release.
+     - The check level sits about 89 mV above the static falling threshold
+       at every corner, set by resistor ratios (pgood bench in the CI run
+       of commit d676c2c: check_margin_mv of 120.1, 135.6 and 103.2 mV
+       against the fast-ramp falling threshold at 3 sigma at tt, ss and ff,
+       and 31.6 mV or more of headroom under the rising threshold). The
+       load test adds seven cycles, 1.75 us, to the release, which comes at
+       7.25 us at ss against the 8 us of the wake row.
      - Rows pg_check_margin, pg_check_headroom, pg_check_delay,
        weak_rf_held, weak_rf_once and wake_release at every corner.
    * - DR-30

@@ -41,11 +41,16 @@ pulling the rail below the falling threshold of power-good.
 ## 2. Results
 
 The table below gives every row of the specification as the CI run of
-`make test` on commit 95d3b5a measured it (a fresh clone with `shared`
-beside it, `CI=true bash .ci/run`). The rectifier core is drawn, and every
-bench that holds it (pce, wake, clamp) simulates its extraction; the other
-blocks are their schematics, the sequencer its kit cells. Each figure is
-the worst over the corners that the row names (tt, ss and ff unless it says
+`make test` on commit d676c2c measured it on two cores (a fresh clone with
+`shared` beside it, `CI=true taskset -c 0,1 bash .ci/run`). The rectifier
+core is drawn, and every bench that holds it (pce, wake, weak-RF, clamp,
+model) simulates its extraction; the other blocks are their schematics. In
+the whole-macro decks the sequencer is its gate netlist co-simulated as
+logic in Icarus (ngspice's `d_cosim`), since its 27 to 30 kit cells made
+those decks about five times dearer; the early, idle and switch benches keep
+it as kit transistor cells, and `make crosscheck` records the two agreeing
+in the wake deck within 2 ns and 7.4 mV at every corner. Each figure is the
+worst over the corners that the row names (tt, ss and ff unless it says
 otherwise). `signoff run signoff/galux.toml` ended SIGNOFF OPEN, every
 failed item standing in `signoff/pending`, and `signoff run
 signoff/rectifier_core.toml` ended SIGNOFF PASS: no DRC error, an LVS match
@@ -53,25 +58,25 @@ of 28 devices and 4 ports, and the rail at -12 dBm met on the extraction.
 
 | Row | Limit | Worst | At | Netlist | Status |
 |-----|-------|-------|----|---------|--------|
-| main_typ, VMCU 10 us after -10 dBm onset | at least 1.0 V | 1.648 V | tt | extracted core, schematic rest | met |
-| main, the same at every corner | at least 1.0 V | 1.545 V | ff | extracted core, schematic rest | met |
+| main_typ, VMCU 10 us after -10 dBm onset | at least 1.0 V | 1.649 V | tt | extracted core, schematic rest, sequencer as logic | met |
+| main, the same at every corner | at least 1.0 V | 1.546 V | ff | extracted core, schematic rest, sequencer as logic | met |
 | sensitivity, rail across 100 kOhm at -12 dBm | at least 1.0 V | 1.460 V | ff | extracted core | met |
 | pce_m15, PCE at -15 dBm | at least 30 % | 53.0 % | ff | extracted core | met |
-| pce_m25, PCE at -25 dBm, stretch | at least 15 % | 43.6 % | tt | extracted core | met |
-| wake_release, reset release | at most 8 us | 5.50 us | ss | extracted core, schematic rest | met |
-| wake_held, reset assertions to 10 us | 0 | 0 | all | extracted core, schematic rest | met |
+| pce_m25, PCE at -25 dBm, stretch | at least 15 % | 43.7 % | tt | extracted core | met |
+| wake_release, reset release | at most 8 us | 7.25 us | ss | extracted core, schematic rest, sequencer as logic | met |
+| wake_held, reset assertions to 10 us | 0 | 0 | all | extracted core, schematic rest, sequencer as logic | met |
 | pg_rise, 3 sigma of 30 samples | at most 1.45 V | 1.371 V | ss | schematic | met |
-| pg_fall, 3 sigma of 30 samples | at least 1.0 V | 1.102 V | ff | schematic | met |
-| pg_hyst, 3 sigma of 30 samples | at least 50 mV | 76.4 mV | ff | schematic | met |
-| clamp, highest rail at 0 dBm | at most 1.95 V | 1.873 V | ss | extracted core, schematic rest | met |
+| pg_fall, 3 sigma of 30 samples | at least 1.0 V | 1.052 V | ss | schematic | met |
+| pg_hyst, 3 sigma of 30 samples | at least 50 mV | 117.5 mV | ff | schematic | met |
+| clamp, highest rail at 0 dBm | at most 1.95 V | 1.874 V | ss | extracted core, schematic rest, sequencer as logic | met |
 | clamp_pm, clamp loop phase margin | at least 45 deg | 78.5 deg | tt | schematic | met |
-| idle, detector, clamp and sequencer at 1.5 V | at most 1.8 uA | 1.205 uA | tt | schematic, sequencer as cells | met |
-| dynamic_range, PCE at least 0.8 of its peak | at least 6 dB | 8.04 dB | ff | model fitted on the extracted core | met |
+| idle, detector, clamp and sequencer at 1.5 V | at most 1.8 uA | 1.283 uA | tt | schematic, sequencer as cells | met |
+| dynamic_range, PCE at least 0.8 of its peak | at least 6 dB | 8.02 dB | ff | model fitted on the extracted core | met |
 | peak_pce, stretch | at least 60 % | 68.3 % | ff | model fitted on the extracted core | met |
-| model_match, model against transistors at -15 dBm | at most 5 % | 0.63 % | ss (tt, ss) | model, extracted core | met |
+| model_match, model against transistors at -15 dBm | at most 5 % | 0.57 % | ss (tt, ss) | model, extracted core | met |
 | logic_bench, failed checks around the model | 0 | 0 | tt | Icarus, RTL | met |
 | logic_reset, unknown outputs after power-good falls | 0 | 0 | tt | Icarus, cell netlist | met |
-| flow_setup, worst setup slack, 5 % derate | at least 0 ns | 139.86 ns | slow and fast Liberty | OpenROAD flow | met |
+| flow_setup, worst setup slack, 5 % derate | at least 0 ns | 139.92 ns | slow and fast Liberty | OpenROAD flow | met |
 | flow_hold, worst hold slack, 5 % derate | at least 0 ns | 0.104 ns | slow and fast Liberty | OpenROAD flow | met |
 | flow_route, routing violations | 0 | 0 | | OpenROAD flow | met |
 
@@ -79,25 +84,51 @@ The project adds rows of its own, measured in the same run.
 
 | Row | Limit | Worst | At | Netlist | Status |
 |-----|-------|-------|----|---------|--------|
-| oxide, highest voltage across a rectifier oxide at 0 dBm | at most 2.0 V | 3.401 V | ss | extracted core, schematic rest | missed, listed |
-| oxide_m10, the same at -10 dBm | at most 2.0 V | 2.714 V | ss | extracted core | out of reach after three attempts, listed |
+| weak_rf_held, reset assertions after a release, one switch cycle at -14 dBm | 0 | 0 | all | extracted core, schematic rest, sequencer as logic | met |
+| weak_rf_once, reset releases in the same run | at most 1 | 0 | all | extracted core, schematic rest, sequencer as logic | met |
+| oxide, highest voltage across a rectifier oxide at 0 dBm | at most 2.0 V | 3.401 V | ss | extracted core, schematic rest, sequencer as logic | missed, listed |
+| oxide_m10, the same from -10 dBm onset, whole macro | at most 2.0 V | 2.503 V | ss | extracted core, schematic rest, sequencer as logic | out of reach after three attempts, listed |
 | switch_drop, load switch drop at 18 uA | at most 50 mV | 20.1 mV | ss | schematic | met |
 | switch_leak, load switch off leakage | at most 500 nA | 1.6 nA | ff | schematic | met |
-| idle_release, reset released in the idle bench at 1.5 V | at least 0.8 | 1 | ss, ff | schematic, sequencer as cells | met |
-| wake_pg_early, highest PGOOD over VDD before power-good | at most 0.3 | 0.134 | ss | extracted core, schematic rest | met |
-| wake_rst_early, highest RST_N over VDD before power-good | at most 0.3 | 0.0015 | ss | extracted core, schematic rest | met |
+| idle_release, reset released in the idle bench at 1.5 V | at least 0.8 | 0.874 | ss (ss, ff) | schematic, sequencer as cells | met |
+| wake_pg_early, highest PGOOD over VDD before power-good | at most 0.3 | 0.139 | ss | schematic, sequencer as cells (early bench) | met |
+| wake_rst_early, highest RST_N over VDD before power-good | at most 0.3 | 0.0020 | ss | schematic, sequencer as cells (early bench) | met |
+| pg_hyst_nominal, hysteresis without mismatch | at least 50 mV | 123.5 mV | ff | schematic | met |
+| pg_check_margin, check level over the falling threshold, 3 sigma | at least 40 mV | 103.2 mV | ff | schematic | met |
+| pg_check_headroom, rising threshold over the check level, 3 sigma | at least 30 mV | 31.6 mV | ff | schematic | met |
+| pg_check_delay, CHECK to PG low 20 mV under the check level, 3 sigma | at most 400 ns | 346.0 ns | ss | schematic | met |
+| model_rail, the model's highest rail at 0 dBm | at most 1.95 V | 1.843 V | ss | model fitted on the extracted core | met |
+
+The weak-RF rows run one switch cycle from a rail preset under the falling
+threshold at -14 dBm, where power-good now falls during the load check and
+reset is never released. The 40 us record of the whole macro (`make
+weak_rf`, the bench records, section 16) gives the release per input power
+and corner; the datasheet, section 5.1, states the power below which reset
+is no longer released.
 
 The drawn core covers 5800.5 um2, against 6.48e3 um2 for the reference
-paper's core. Of the four planted faults three were caught: the cut
-hysteresis feedback of the power-good detector failed pg_hyst, a coupling
-capacitor strapped to the wrong RF pin failed LVS, and a reset released
-before the switch closes failed logic_bench. The circuit fault, the nested
-diodes' n-wells on their own RF pins, narrows the model's dynamic range but
-not below 6 dB, and stands in `signoff/pending` as a miss with the other
-slips that were tried. The whole CI run took 2902 s on 8 cores, over the 30
-minutes aimed at, which is also listed; the wake runs, 1968 to 2176 s each
-with every core loaded, set its length, and the model bench ran 6 times for
-2133 s in all (the bench records, section 2, list every bench).
+paper's core. Of the five planted faults four were caught: the cut
+hysteresis feedback of the power-good detector failed pg_hyst_nominal, the
+clamp's sense tap moved to the middle of its resistor string failed the
+model's model_rail (the model's rail at 0 dBm rose to 2.51, 2.59 and
+2.39 V at tt, ss and ff in the fault's reruns), a reset released before the
+switch closes failed
+logic_bench, and a coupling capacitor strapped to the wrong RF pin failed
+LVS in `signoff/rectifier_core.toml`. The nested diodes' n-wells on their
+own RF pins narrow the model's dynamic range but not below 6 dB: its rerun
+gave 7.83 dB at ff, and at tt and ss the model bench stopped on the drift
+check of its -15 dBm transistor point (1.95 % and 66.6 %), which is a crash
+and no catch. It stands in `signoff/pending` as a miss.
+
+The two-core run took 4052 s (user CPU 7902 s). Its bench runs add up to
+9486 s of wall time, which exceeds their CPU time there, because the two
+sign-off runs and the four faults' reruns share two cores. The eight-core
+CI run of commit 89934b0, with the same circuits and benches, took 1566 s,
+over the 20 minutes aimed at, and its bench runs add up to 8369 s, counting
+each fault's reruns once (its own log printed 9482 s, with the faults'
+whole reruns counted beside their runs, which commit d676c2c corrects). The
+bench records, section 2, list every bench; `ci_time` stays in
+`signoff/pending`.
 
 ## 3. Use
 
