@@ -354,10 +354,23 @@ those of a bare core.
 16. Weak RF
 ===========
 
-``make weak_rf`` ran the whole macro at -12 and -14 dBm for 40 us at tt
-and ss, about two hours a run. At -12 dBm reset is released once and held.
-At -14 dBm it chatters, five or six releases and five assertions in 40 us
-at both corners (the design failures, section 5.4). The record is below.
+``make weak_rf`` ran the whole macro for 40 us at steady input power, from
+-18 to -11 dBm in 1 dB steps at tt (commit d676c2c, 72 minutes for the
+eight runs on six cores, with other records beside them) and at -16, -14
+and -12 dBm at ss and ff (commit 6d160d8 with edits of the datasheet and the
+design failures uncommitted, 27 minutes). No run released reset more than
+once or asserted it again: reset was released once and held at -13 dBm and
+above at tt and at -12 dBm at ss and ff, and not at all at -14 dBm and
+below, where the switch closed five to nine times with reset held. The
+record is below.
+
+The same deck at -13 dBm at ss and ff, run by hand through ``signoff sim
+benches/records.toml weak_rf_long --corner ss,ff --at pin_dbm=-13`` on the
+tree of commit 1f24680, which is outside the record's plan, released reset
+once and held it: at 7.75 us at ss with VMCU at least 1.329 V after the
+release, and at 7.25 us at ff with VMCU at least 1.241 V, with no
+reassertion. So at every corner the lowest input power that releases reset
+lies between -14 and -13 dBm.
 
 .. include:: records/weak_rf.rst
 

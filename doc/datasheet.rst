@@ -275,30 +275,44 @@ equal the CI run's wake deck at tt. It was not run by CI.
 5.1 Weak RF
 -----------
 
-Near sensitivity the loaded rail falls below power-good's falling threshold
-once the switch closes, so the sequencer's load test fails and reset stays
-asserted while the switch cycles. The wake bench at -12 and -14 dBm for
-40 us (``make weak_rf``, the bench records, section 16) gave the counts
-below.
+Near sensitivity the loaded rail settles under the check level once the
+switch closes. Power-good then falls during the load check, the sequencer
+resets with RST_N still low, and the switch cycles with reset held, so
+reset is released once and held or not at all. The wake deck at steady
+input power for 40 us (``make weak_rf``, the tt step on commit d676c2c and
+the ss and ff step on commit 6d160d8, the bench records, section 16) gave
+the counts below, with the same deck at -13 dBm at ss and ff run by hand on
+commit 1f24680; the lowest VMCU is taken from the release to the end of the
+run.
 
-======  =========  ==========  ============  =================  ===================
-Corner  Pin (dBm)  Releases    Reassertions  Switch closures    First release (us)
-======  =========  ==========  ============  =================  ===================
-tt      -12        1           0             1                  5.25
-tt      -14        6           5             6                  6.25
-ss      -12        1           0             1                  5.75
-ss      -14        5           5             6                  6.75
-======  =========  ==========  ============  =================  ===================
+======  =========  ========  ============  ===============  =============  ==============
+Corner  Pin (dBm)  Releases  Reassertions  Switch closures  Release (us)   Lowest VMCU (V)
+======  =========  ========  ============  ===============  =============  ==============
+tt      -11        1         0             1                6.75           1.591
+tt      -12        1         0             1                7.00           1.476
+tt      -13        1         0             1                7.25           1.333
+tt      -14        0         0             9
+tt      -15        0         0             8
+tt      -16        0         0             6
+tt      -17        0         0             0
+tt      -18        0         0             0
+ss      -12        1         0             1                7.50           1.485
+ss      -13        1         0             1                7.75           1.329
+ss      -14        0         0             8
+ss      -16        0         0             5
+ff      -12        1         0             1                6.75           1.383
+ff      -13        1         0             1                7.25           1.241
+ff      -14        0         0             9
+ff      -16        0         0             0
+======  =========  ========  ============  ===============  =============  ==============
 
-At -12 dBm reset is released once and held. At -14 dBm it chatters: the
-four-cycle load test ends 1 us after the switch closes, while the loaded
-rail is still above the falling threshold, reset is released, and power-good
-drops some 5 us later, so the MCU sees a release about every 7 us. A
-release rule that outlasts the rail's droop is not built, and the case is
-listed as open (the design failures, section 5.4). Between the two levels
-the band in which reset chatters is not pinned down by transistor runs. In
-the model's logic bench at -15.5 dBm and tt the load test fails and the
-switch cycles with reset held, as the plan intended.
+No run released reset more than once or asserted it again. The lowest
+input power at which reset is released lies between -14 and -13 dBm at tt,
+ss and ff. At -17 dBm and below at tt, and at -16 dBm at ff, the rail does
+not reach the rising threshold, and the switch does not close. The sign-off
+rows weak_rf_held and weak_rf_once run one switch cycle at -14 dBm from a
+rail preset under the falling threshold, and gave no release at any corner
+in the CI run.
 
 5.2 Drop-out
 ------------

@@ -151,7 +151,10 @@ CORNER=tt` (fits the real-number model `model/galux_rnm.sv` at one corner
 into `build/model/`, and at tt also rewrites the committed
 `model/galux_tt.params` that the logic bench reads), and the recorded runs of
 `doc/records/`: `make sweep`, `make loads`, `make weak_rf`, `make dropout`,
-`make crossings` and `make mismatch`.
+`make crosscheck` (the wake deck with the co-simulated and the transistor
+sequencer side by side), `make crossings` and `make mismatch`. `make
+plot_wake` runs the wake deck at tt with its nodes written and draws
+`doc/plots/wake_tt.png`.
 
 ## 4. Tools
 
