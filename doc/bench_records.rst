@@ -13,42 +13,45 @@ make targets. Each entry says what was run and on which netlist.
 2. Run times
 ============
 
-The CI run of commit 89934b0 on eight cores and that of commit d676c2c on
-two (``taskset -c 0,1``), each in a fresh clone with ``shared`` beside it and
+Three CI runs, each in a fresh clone with ``shared`` beside it and
 ``CI=true bash .ci/run``, ended SIGNOFF OPEN for ``signoff/galux.toml`` and
-SIGNOFF PASS for ``signoff/rectifier_core.toml``. The two commits hold the
-same circuits and benches; d676c2c counts each fault's reruns once in the
-log's total and starts the weak-RF runs before the short project rows. The
-log gives the time of each bench run from the run folders' file times,
-which is wall time: it exceeds the CPU time while more runs than cores
-share the machine. The eight-core figures below count each fault's reruns
-once, as the later reader does; that run's own log printed 9482 s, with
-each fault's whole rerun counted beside its runs.
+SIGNOFF PASS for ``signoff/rectifier_core.toml``: commit 89934b0 on eight
+cores, commit d676c2c on two (``taskset -c 0,1``) and commit 260b1c1 on
+eight. The three commits hold the same circuits and benches, and the last
+two gave the same figure on every row. d676c2c counts each fault's reruns
+once in the log's total and starts the weak-RF runs before the short project
+rows. The log gives the time of each bench run from the run folders' file
+times, which is wall time: it exceeds the CPU time while more runs than
+cores share the machine. The figures of 89934b0 below count each fault's
+reruns once, as the later reader does; that run's own log printed 9482 s,
+with each fault's whole rerun counted beside its runs.
 
-==================================================  =====  ==========  ===========  ===========
-Bench                                               Runs   Budget (s)  8 cores (s)  2 cores (s)
-==================================================  =====  ==========  ===========  ===========
-wake                                                3      1200        1265         1521
-weak-RF row                                         3      1200        1245         1211
-clamp                                               3      750         837          838
-pce, galux and the core's own configuration         10     2000        1088         1104
-pgood, nominal and 30 samples a corner              93     1400        823          815
-model and its two faults' reruns                    9      1500        2334         3232
-early, idle, switch, clampac, logic, flow, faults   19     950         777          765
-total                                               140    9000        8369         9486
-==================================================  =====  ==========  ===========  ===========
+==================================================  =====  ======  ===========  ===========  ===========
+Bench                                               Runs   Budget  89934b0, 8   d676c2c, 2   260b1c1, 8
+==================================================  =====  ======  ===========  ===========  ===========
+wake                                                3      1200    1265         1521         1180
+weak-RF row                                         3      1200    1245         1211         1139
+clamp                                               3      750     837          838          767
+pce, galux and the core's own configuration         10     2000    1088         1104         1146
+pgood, nominal and 30 samples a corner              93     1400    823          815          732
+model and its two faults' reruns                    9      1500    2334         3232         2129
+early, idle, switch, clampac, logic, flow, faults   19     950     777          765          637
+total                                               140    9000    8369         9486         7730
+whole run                                                          1566         4052         1400
+==================================================  =====  ======  ===========  ===========  ===========
 
-The eight-core run took 1566 s: 1034 s of spec runs, then 512 s of faults,
-in which signoff gives each of the four faults two cores, so each model
-fault reruns its three corners in two rounds of about 256 s. Its longest
-runs were the wake runs (413 to 430 s) and the weak-RF runs (411 to 417 s),
-which started only at about 600 s behind the other rows; d676c2c lists them
-first. The two-core run took 4052 s, with 7902 s of user CPU time; its wake
-runs took 413 to 556 s and the model fault's reruns up to 507 s, because the
-two sign-off runs and the four faults' reruns share the two cores. No run
-exceeded 600 s in either. The model bench, at 250 to 280 s a run with
-every core loaded, runs nine times, and its drive's long settling below
-1 V of amplitude is most of it; that settling is set by the core's bleeds.
+All figures are seconds. On eight cores the spec runs took 1034 s in
+89934b0 and 899 s in 260b1c1, where the weak-RF runs start at once, and the
+faults then took 512 and 481 s: signoff gives each of the four faults two
+cores, so each model fault reruns its three corners in two rounds of about
+250 s. The longest run of 260b1c1 was the wake run at tt, 396 s. The
+two-core run used 7902 s of user CPU time; its wake runs took 413 to 556 s
+and the model faults' reruns up to 507 s, because the two sign-off runs and
+the four faults' reruns share the two cores. No run exceeded 600 s in any of
+the three. The model bench, at 227 to 248 s a run in 260b1c1, runs nine
+times, and its drive's long settling below 1 V of amplitude is most of it;
+that settling is set by the core's bleeds. The 20 minutes aimed at on eight
+cores are missed and listed.
 
 3. Start offsets of the pce bench
 =================================

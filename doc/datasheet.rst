@@ -23,9 +23,8 @@ early, idle and switch-level decks it is the same netlist as kit transistor
 cells. Unless a section names another run, the figures come from the CI run
 of ``make test`` on commit d676c2c on two cores, which ran ``signoff run`` on
 ``signoff/galux.toml`` and on ``signoff/rectifier_core.toml``. The eight-core
-CI run of commit 89934b0 has the same circuits and benches; it gave the same
-verdicts, and the same figures on the rows whose figures were compared
-(oxide, oxide_m10 and peak_pce).
+CI run of commit 260b1c1 has the same circuits and benches and gave the same
+verdicts and the same figure on every row.
 
 2. Pins
 =======

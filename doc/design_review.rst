@@ -324,8 +324,8 @@ so.
        cycles from fitted starts (72 to 89 s a run), the pgood bench carries
        one fast-rise copy (8 s a sample), and the model bench settles each
        amplitude for as long as it needs (230 to 270 s).
-     - The CI log's bench times and total: 8369 s on eight cores (commit
-       89934b0, 1566 s whole, over the 20 minutes aimed at) and 9486 s of
+     - The CI log's bench times and total: 7730 s on eight cores (commit
+       260b1c1, 1400 s whole, over the 20 minutes aimed at) and 9486 s of
        wall time on two (commit d676c2c, 4052 s whole); ``make crosscheck``
        (the bench records, sections 2 and 18). The eight-core time stays
        listed as ci_time.

@@ -120,15 +120,14 @@ gave 7.83 dB at ff, and at tt and ss the model bench stopped on the drift
 check of its -15 dBm transistor point (1.95 % and 66.6 %), which is a crash
 and no catch. It stands in `signoff/pending` as a miss.
 
-The two-core run took 4052 s (user CPU 7902 s). Its bench runs add up to
-9486 s of wall time, which exceeds their CPU time there, because the two
-sign-off runs and the four faults' reruns share two cores. The eight-core
-CI run of commit 89934b0, with the same circuits and benches, took 1566 s,
-over the 20 minutes aimed at, and its bench runs add up to 8369 s, counting
-each fault's reruns once (its own log printed 9482 s, with the faults'
-whole reruns counted beside their runs, which commit d676c2c corrects). The
-bench records, section 2, list every bench; `ci_time` stays in
-`signoff/pending`.
+The eight-core CI run of commit 260b1c1, with the same circuits and
+benches and the same figures on every row, took 1400 s, over the 20 minutes
+aimed at, and its bench runs add up to 7730 s against the 9000 s budget.
+The two-core run of commit d676c2c took 4052 s (user CPU 7902 s), within
+5400 s; its bench runs add up to 9486 s of wall time, which exceeds their
+CPU time there, because the two sign-off runs and the four faults' reruns
+share two cores. The bench records, section 2, list every bench; `ci_time`
+stays in `signoff/pending`.
 
 ## 3. Use
 
