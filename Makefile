@@ -74,12 +74,12 @@ crossings mismatch: build/sequencer.spice
 RECORD_JOBS ?= 4
 
 weak_rf dropout crosscheck: build/sequencer.spice build/sequencer.vvp
-	$(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
+	$(need_core)
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
 
 # The datasheet's wake plot, from the wake deck at tt with its nodes written
 plot_wake: build/sequencer.spice build/sequencer.vvp
-	$(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
+	$(need_core)
 	signoff sim benches/records.toml wake_plot --corner tt -j 1 --out build/records/wake_plot
 	$(PYTHON) scripts/plot_wake.py build/records/wake_plot/spec/wake_plot/tt/wake.txt doc/plots/wake_tt.png
 
@@ -92,7 +92,7 @@ build/model/galux_%.params:
 sweep: $(MODEL_PARAMS)
 loads:
 sweep loads:
-	$(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
+	$(need_core)
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
 	$(PYTHON) scripts/plot_pce.py $@ doc/plots/pce_$(if $(filter loads,$@),load,sweep).png
 
@@ -148,6 +148,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/rectifier_core
 PEX_RUN := build/pex/pce_tt_m15
 
+# A recipe that simulates the core's extraction stops here without the drawing
+need_core = $(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
+
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier_core.tcl </dev/null
 	@test -s $(CORE).gds && test -s $(CORE).mag
@@ -155,7 +158,7 @@ layout:
 # signoff sim judges the core's -12 dBm row at -15 dBm as well and exits 1 on
 # that miss, so the run counts as done once it prints its efficiency.
 pex:
-	$(if $(wildcard $(CORE).gds),,$(error make pex: no drawn core in $(CORE).gds, run make layout first))
+	$(need_core)
 	signoff extract signoff/rectifier_core.toml rectifier_core
 	@mkdir -p $(dir $(PEX_RUN))
 	signoff sim signoff/rectifier_core.toml pce --corner tt --at pin_dbm=-15 -j 1 --out $(PEX_RUN) | tee $(PEX_RUN).txt
