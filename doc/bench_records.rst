@@ -245,6 +245,17 @@ as open. At 0 dBm the clamp bench reads 3.26 V across an oxide at ss_hot.
 
 .. include:: records/crossings.rst
 
+The record above predates the longer load check and the lower falling
+threshold. After them the pgood bench with 10 mismatch samples and the idle
+bench ran by hand through ``signoff sim benches/crossings.toml`` on the tree
+of commit eb53a59, on the schematics with the sequencer as kit cells. At
+ss_hot and ff_cold every power-good row held at 3 sigma of 10 samples: the
+falling threshold at least 1.087 V, the hysteresis at least 114.3 mV, the
+check margin at least 116.6 mV, the headroom at least 31.4 mV and the check
+delay at most 266.4 ns. The idle bench released reset at ss_hot and ff_cold
+at 1.5 V and at ss_cold_high at 1.8 V (released fraction at least 0.999),
+and drew 2.07, 0.97 and 46.2 uA there, as the record above.
+
 12. Halved time steps
 =====================
 

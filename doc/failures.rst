@@ -283,6 +283,18 @@ through a copy that is forced high at the start of the window and low at
 its end, so the measure always finds an edge, and a PG already low at CHK or
 never falling leaves out check_delay_ns alone.
 
+3.8 An operating point that overflowed in one sample
+----------------------------------------------------
+
+With the divider of section 5.9, mismatch sample 4 of the pgood bench at tt
+stopped in its operating-point search with "out of range for ^" in the
+power term of one poly resistor's model, and signoff reported the
+power-good rows as not measured. Every source of that bench starts at 0 V,
+so the transient now starts from that state with ``uic`` and no operating
+point. The nominal runs gave the same figures with and without it
+(``signoff sim`` on the working tree that became commit 89934b0), and the
+sample runs through.
+
 4. Load switch
 ==============
 
