@@ -19,8 +19,7 @@ of the core below comes from its extracted netlist; the other blocks are
 simulated as their schematics. In the whole-macro decks (wake, clamp, weak
 RF, drop-out) the sequencer is its synthesised gate netlist run as logic in
 Icarus inside ngspice, received and driven by kit cells on the rail; in the
-early, idle and switch-level decks it is the same netlist as kit transistor
-cells. Unless a section names another run, the figures come from the CI run
+early and idle decks it is the same netlist as kit transistor cells. Unless a section names another run, the figures come from the CI run
 of ``make test`` on commit d676c2c on two cores, which ran ``signoff run`` on
 ``signoff/galux.toml`` and on ``signoff/rectifier_core.toml``. The eight-core
 CI run of commit 260b1c1 has the same circuits and benches and gave the same

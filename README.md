@@ -47,8 +47,8 @@ core is drawn, and every bench that holds it (pce, wake, weak-RF, clamp,
 model) simulates its extraction; the other blocks are their schematics. In
 the whole-macro decks the sequencer is its gate netlist co-simulated as
 logic in Icarus (ngspice's `d_cosim`), since its 27 to 30 kit cells made
-those decks about five times dearer; the early, idle and switch benches keep
-it as kit transistor cells, and `make crosscheck` records the two agreeing
+those decks about five times dearer; the early and idle benches keep it as
+kit transistor cells, and `make crosscheck` records the two agreeing
 in the wake deck within 2 ns and 7.4 mV at every corner. Each figure is the
 worst over the corners that the row names (tt, ss and ff unless it says
 otherwise). `signoff run signoff/galux.toml` ended SIGNOFF OPEN, every
