@@ -8,6 +8,7 @@ PIN     ?= -15
 CORNER  ?= tt
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c&&/^name/{gsub(/[" ]/,"",$$0);split($$0,a,"=");print a[2];c=0}' $(LIMITS))
 PYTHON  ?= python3
+BRIDGE  ?= core
 export TMPDIR ?= /tmp
 
 # Arguments of make pce
@@ -20,7 +21,7 @@ ifneq ($(filter pce,$(MAKECMDGOALS)),)
   endif
 endif
 
-.PHONY: typ pce wake match sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf dropout crosscheck plot_wake layout pex model clean
+.PHONY: typ pce wake match fx sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf dropout crosscheck plot_wake layout pex model clean
 
 # ------------------------------------------------------------------------------
 # Sequencer cell netlist
@@ -59,7 +60,7 @@ pce:
 	signoff sim $(CONFIG) pce --corner $(CORNER) --at pin_dbm=$(PIN)
 
 match:
-	$(PYTHON) scripts/match.py
+	$(PYTHON) scripts/match.py --bridge $(BRIDGE)
 
 offsets:
 	bash scripts/pce_offsets.sh
@@ -67,6 +68,10 @@ offsets:
 # Recorded runs outside sign-off, written to doc/records/
 crossings mismatch: build/sequencer.spice
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst
+
+# The plain FX bridge beside the core, both as schematics
+fx:
+	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
 
 # The core's records simulate its extraction, so the drawn core must exist.
 # A 40 us weak-RF run takes about half an hour, a transistor-sequencer wake

@@ -11,6 +11,7 @@ GALUX rail and oxide stress at 0 dBm with the switch open
 
 .include $ROOT/cells/galux.spice
 .include $ROOT/benches/sequencer_logic.spice
+.include $ROOT/benches/match.spice
 .include $ROOT/benches/rf_drive.spice
 
 * ------------------------------------------------------------------------------

@@ -16,6 +16,7 @@ GALUX drop-out, RF lost after reset release
 
 .include $ROOT/cells/galux.spice
 .include $ROOT/benches/sequencer_logic.spice
+.include $ROOT/benches/match.spice
 .include $ROOT/benches/rf_drive.spice
 
 .csparam t_rf_off = {t_rf_off}

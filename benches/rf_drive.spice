@@ -1,9 +1,8 @@
 * ==============================================================================
 * rf_drive.spice              433 MHz source and matching network
 * ==============================================================================
-* The decks set pin_dbm, the available power of the 50 Ohm source.
-
-.include $ROOT/benches/match.spice
+* The decks set pin_dbm, the available power of the 50 Ohm source, and read
+* their matching network (lmatch, cshunt) first.
 
 .param f0      = 433e6
 .param rsource = 50

@@ -11,6 +11,7 @@
 .param t_clock  = 250n
 
 .include $ROOT/cells/galux.spice
+.include $ROOT/benches/match.spice
 .include $ROOT/benches/rf_drive.spice
 
 * ------------------------------------------------------------------------------

@@ -18,6 +18,7 @@ GALUX release near sensitivity over one switch cycle
 
 .include $ROOT/cells/galux.spice
 .include $ROOT/benches/sequencer_logic.spice
+.include $ROOT/benches/match.spice
 .include $ROOT/benches/rf_drive.spice
 
 * ------------------------------------------------------------------------------

@@ -11,6 +11,7 @@ GALUX wake-up near sensitivity, switch cycling and reset chatter
 
 .include $ROOT/cells/galux.spice
 .include $ROOT/benches/sequencer_logic.spice
+.include $ROOT/benches/match.spice
 .include $ROOT/benches/rf_drive.spice
 
 * ------------------------------------------------------------------------------

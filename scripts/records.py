@@ -44,6 +44,10 @@ IDLE_FIGURES = ["current_ua", "pgood_ua", "clamp_ua", "seq_ua", "released_frac"]
 PCE_FIGURES = ["vout_v", "pce_pct", "pin_uw", "g2_v", "oxide_max_v", "cin_ff", "drift_pct"]
 SWEEP_POWERS = "pin_dbm=" + ",".join(f"{-25 + 2.5 * index:g}" for index in range(11))
 LOADS = "rload=30e3,50e3,100e3,200e3"
+FX_POWERS = "pin_dbm=" + ",".join(f"{-27.5 + 1.25 * index:g}" for index in range(9))
+CORE_POWERS = "pin_dbm=" + ",".join(f"{-26 + 1.25 * index:g}" for index in range(9))
+FX_FIGURES = ["vout_v", "pce_pct", "pin_uw", "g2_below_mv", "g4_below_mv", "cin_ff", "drift_pct"]
+FX_BAND_UW = (0.5, 5.0)
 SETTLE_CYCLES = [12000, 24000]
 WEAK_FIGURES = ["releases", "reassertions", "switch_closes", "switch_opens", "pg_rises", "pg_falls",
                 "first_pg_us", "first_close_us", "first_release_us", "vdd_avg_v", "vdd_min_v", "vdd_max_v",
@@ -105,6 +109,24 @@ PLANS = {
             ("pce", "tt", [SWEEP_POWERS], None, PCE_FIGURES),
             ("pce", "ss", [SWEEP_POWERS], None, PCE_FIGURES),
             ("pce", "ff", [SWEEP_POWERS], None, PCE_FIGURES),
+        ],
+    },
+    "fx": {
+        "config": "benches/records.toml",
+        "title": "Dual-mode Core against a Plain FX Bridge",
+        "about": (
+            "The pce bench with the core's schematic behind benches/match.spice, and benches/pce_fx.spice "
+            "with a plain FX bridge of the same four bridge devices, each gate on the opposite pin, behind "
+            "its own network benches/fx_match.spice, both into 100 kOhm and 10 pF at tt, ss and ff. The two "
+            "networks deliver different shares of the available power, so the bridges are compared at equal "
+            "power delivered to the pins (pin_uw), the plain bridge's PCE interpolated linearly in dB of "
+            "delivered power. Every run settles for 5000 RF cycles."),
+        "schematic": True,
+        "settle": SETTLE_CYCLES,
+        "summary": "fx",
+        "steps": [
+            ("pce_fx", "tt,ss,ff", [FX_POWERS, "settle_cycles=5000"], None, FX_FIGURES),
+            ("pce", "tt,ss,ff", [CORE_POWERS, "settle_cycles=5000"], None, FX_FIGURES),
         ],
     },
     "loads": {
@@ -172,7 +194,9 @@ PLANS = {
 # ------------------------------------------------------------------------------
 # Running and reading
 # ------------------------------------------------------------------------------
-def netlists():
+def netlists(plan):
+    if plan.get("schematic"):
+        return "Every block is simulated as its schematic (signoff sim --schematic)."
     config = (ROOT / "signoff" / "galux.toml").read_text()
     drawn = re.search(r'name\s*=\s*"rectifier_core"[^\[]*layout\s*=', config)
     if drawn:
@@ -217,7 +241,7 @@ def shown(command):
     return " ".join(command[2:]).replace(str(ROOT) + "/", "")
 
 
-def run_step(config, bench, corners, settings, samples, folder, cores, reuse):
+def run_step(config, bench, corners, settings, samples, folder, cores, reuse, schematic=False):
     """(command as shown, signoff's output, minutes, tree) of one signoff sim call.
 
     The command, output and tree are kept beside the folder (NAME.cmd,
@@ -228,6 +252,8 @@ def run_step(config, bench, corners, settings, samples, folder, cores, reuse):
         command += ["--at", setting]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if schematic:
+        command.append("--schematic")
     log = folder.parent / f"{folder.name}.log"
     record = folder.parent / f"{folder.name}.cmd"
     source = folder.parent / f"{folder.name}.commit"
@@ -342,7 +368,8 @@ def rerun_drift(plan, index, bench, settings, runs, cores, reuse):
             at = [f"{name}={','.join(values[name])}" for name in swept] + [f"settle_cycles={settle}"]
             points = math.prod(len(items) for items in values.values())
             command, output, minutes, made = run_step(plan["config"], bench, corner, at, None, folder,
-                                                      max(1, min(cores, points)), reuse)
+                                                      max(1, min(cores, points)), reuse,
+                                                      plan.get("schematic", False))
             rerun = read_runs(folder, bench)
             done.append((command, output, minutes, made, rerun, folder))
             pending += drifting(rerun)
@@ -520,7 +547,62 @@ def crosscheck_summary(all_runs, reruns, by_bench):
     return lines
 
 
-SUMMARIES = {"sweep": sweep_summary, "loads": loads_summary, "weak_rf": weak_rf_summary,
+def corner_curve(runs, corner):
+    """Points and gate levels of one corner, the longest settled run of each power."""
+    chosen = sweep_read.best_runs(runs)
+    points = sweep_read.corner_points(chosen, corner)
+    levels = [(pin, figures[name]) for (name_corner, pin), (_, figures, _) in sorted(chosen.items())
+              if name_corner == corner for name in ("g2_below_mv",) if name in figures]
+    return points, levels
+
+
+def fx_summary(all_runs, reruns, by_bench):
+    lines = ["Comparison at equal delivered power", "===================================", ""]
+    low, high = FX_BAND_UW
+    lines += [f"Each of the core's points that delivers {low:g} to {high:g} uW to the pins is set against the "
+              "plain bridge's PCE at the same delivered power, and so are the band's two ends, interpolated on "
+              "both curves. A point whose drift run was refused uses its drift rerun. The gate level is "
+              "mean(RFN) minus mean(G2), positive where G2 sits under its pin's mean.", ""]
+    fx_runs, core_runs = by_bench.get("pce_fx", {}), by_bench.get("pce", {})
+    for rerun in reruns:
+        for run, value in rerun[4].items():
+            plain_rerun = rerun[5].name.split("_settle")[0].endswith("pce_fx")
+            (fx_runs if plain_rerun else core_runs)[run] = value
+    rows, verdicts = [], []
+    for corner in ("tt", "ss", "ff"):
+        try:
+            core, levels = corner_curve(core_runs, corner)
+            plain, _ = corner_curve(fx_runs, corner)
+        except SweepError as problem:
+            rows.append([corner, "failed", "", "", "", ""])
+            verdicts.append(f"At {corner} the curves could not be read: {problem}.")
+            continue
+        marks = sorted({point.pin_uw for point in core if low <= point.pin_uw <= high} | {low, high})
+        behind = []
+        for delivered in marks:
+            ours, theirs = sweep_read.pce_at(core, delivered), sweep_read.pce_at(plain, delivered)
+            if ours is None or theirs is None:
+                rows.append([corner, f"{delivered:.3f}", "outside" if ours is None else f"{ours:.1f}",
+                             "outside" if theirs is None else f"{theirs:.1f}", "", ""])
+                behind.append(f"{delivered:.3f} uW (not covered)")
+                continue
+            rows.append([corner, f"{delivered:.3f}", f"{ours:.1f}", f"{theirs:.1f}", f"{ours - theirs:+.1f}",
+                         "ahead or level" if ours >= theirs else "behind"])
+            if ours < theirs:
+                behind.append(f"{delivered:.3f} uW ({ours - theirs:+.1f} points)")
+        crossing = sweep_read.mode_crossing(levels)
+        where = (f"G2 rises through its pin's mean at {crossing:.2f} dBm available" if crossing is not None
+                 else "G2 does not cross its pin's mean inside the swept powers")
+        verdicts.append(f"At {corner} the core is " + (f"behind at {', '.join(behind)}" if behind
+                                                       else "at or ahead of the plain bridge at every mark")
+                        + f", and {where}.")
+    lines += simple_table(["Corner", "Delivered (uW)", "Core PCE (%)", "Plain FX PCE (%)", "Difference",
+                           "Verdict"], rows)
+    lines += verdicts + [""] + rerun_list(reruns)
+    return lines
+
+
+SUMMARIES = {"fx": fx_summary, "sweep": sweep_summary, "loads": loads_summary, "weak_rf": weak_rf_summary,
              "dropout": dropout_summary, "crosscheck": crosscheck_summary}
 
 
@@ -550,7 +632,7 @@ def main():
     body = ["=" * len(title), title, "=" * len(title), "",
             f"Generated by ``make {arguments.plan}`` (scripts/records.py) on {source}. "
             "Do not edit; run the target again.", "", plan["about"],
-            netlists(), ""]
+            netlists(plan), ""]
     header = len(body) - 1
     trees = []
     failed = 0
@@ -558,7 +640,7 @@ def main():
     for index, (bench, corners, settings, samples, names) in enumerate(plan["steps"], 1):
         folder = ROOT / "build" / "records" / arguments.plan / f"{index}_{bench}"
         command, output, minutes, made = run_step(plan["config"], bench, corners, settings, samples, folder,
-                                                  arguments.cores, arguments.reuse)
+                                                  arguments.cores, arguments.reuse, plan.get("schematic", False))
         runs = read_runs(folder, bench)
         reruns = rerun_drift(plan, index, bench, settings, runs, arguments.cores, arguments.reuse)
         heading = f"{index}. {bench} at {corners}"

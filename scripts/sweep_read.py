@@ -210,6 +210,38 @@ def summarize(points, level=RAIL_LEVEL, fraction=PCE_FRACTION):
     return summary
 
 
+def pce_at(points, delivered_uw):
+    """PCE at a delivered power, interpolated linearly in dB of delivered power.
+
+    None where the power lies outside the points' delivered span.
+    """
+    if delivered_uw is None or not delivered_uw > 0:
+        raise SweepError(f"delivered power reads {delivered_uw}")
+    values = ordered(points, key=lambda point: point.delivered_dbm)
+    level = 10 * math.log10(delivered_uw / 1000)
+    for low, high in zip(values, values[1:]):
+        if low.delivered_dbm <= level <= high.delivered_dbm:
+            share = (level - low.delivered_dbm) / (high.delivered_dbm - low.delivered_dbm)
+            return low.pce_pct + share * (high.pce_pct - low.pce_pct)
+    return None
+
+
+def mode_crossing(levels):
+    """Available power at which a PMOS gate rises through its pin's mean.
+
+    levels holds (pin_dbm, gate below the mean in mV) pairs. The crossing is
+    the first fall from a positive to a negative level in order of power,
+    interpolated linearly in dB; None where no such fall is swept.
+    """
+    values = sorted((number(pin, "pin_dbm"), number(below, "gate level")) for pin, below in levels)
+    if len({pin for pin, _ in values}) != len(values):
+        raise SweepError("two gate levels at the same power")
+    for (pin0, below0), (pin1, below1) in zip(values, values[1:]):
+        if below0 > 0 >= below1:
+            return interpolate(pin0, below0, pin1, below1, 0.0)
+    return None
+
+
 def worst(summaries):
     """(corner of the highest sensitivity, corner of the smallest dynamic range) of {corner: Summary}."""
     reached = {corner: s for corner, s in summaries.items() if s.sensitivity_dbm is not None}

@@ -4,6 +4,8 @@
 # ==============================================================================
 """Run copies of benches/pce.spice with a known core and check the figures.
 
+The deck's body, benches/pce_body.spice, is copied in, so the copies stand alone.
+
 The rectifier core is replaced by 20 kOhm parallel 0.4 pF, whose delivered
 power follows from the source, the lossy matching network and the load. Two
 broken copies of the deck must give no figure.
@@ -23,6 +25,7 @@ import spice_log  # noqa: E402  (spice_run puts scripts/ on the path)
 
 ROOT = HERE.parents[2]
 DECK = ROOT / "benches" / "pce.spice"
+BODY_INCLUDE = ".include $ROOT/benches/pce_body.spice"
 MATCH = ROOT / "benches" / "match.spice"
 KNOWN_CORE = HERE / "rc_core.spice"
 
@@ -71,6 +74,9 @@ def expected_figures():
 # ------------------------------------------------------------------------------
 def known_deck():
     text = DECK.read_text()
+    if text.count(BODY_INCLUDE) != 1:
+        raise SystemExit(f"pce_rc: {DECK.name} does not include the bench body once")
+    text = text.replace(BODY_INCLUDE, (ROOT / "benches" / "pce_body.spice").read_text())
     if text.count(CORE_INCLUDE) != 1:
         raise SystemExit(f"pce_rc: {DECK.name} does not include the core once")
     text = text.replace(CORE_INCLUDE, f".include {KNOWN_CORE}")

@@ -144,7 +144,41 @@ def case_garbled_name():
     return must_fail(lambda: sweep_read.best_runs({"tt_rload_30000.0": ({}, "")}))
 
 
-CASES = [case_known_curve, case_either_order, case_open_end, case_worst_both_orders, case_reads_reruns,
+# The triangle delivers 2 dB under the available power, so -19 dBm delivered
+# (12.59 uW) lies between its -17.5 and -15 dBm points, at 52 % by the line.
+def case_pce_at_known():
+    points = [triangle(power) for power in POWERS]
+    problems = []
+    for order in (points, list(reversed(points))):
+        got = sweep_read.pce_at(order, 1000 * 10 ** (-19 / 10))
+        if not near(got, 52.0):
+            problems.append(f"PCE at -19 dBm delivered reads {got}, not 52")
+    if sweep_read.pce_at(points, 1000 * 10 ** (-40 / 10)) is not None:
+        problems.append("a power under the sweep gives a figure")
+    return problems
+
+
+def case_pce_at_garbled():
+    return must_fail(lambda: sweep_read.pce_at([triangle(power) for power in POWERS], float("nan")))
+
+
+# The gate stands 30 mV under its pin's mean at -22.5 dBm and 10 mV over it
+# at -20 dBm, so it crosses three quarters of the way, at -20.625 dBm. A later
+# rise stays uncounted.
+def case_mode_crossing():
+    levels = [(-25, 40.0), (-22.5, 30.0), (-20, -10.0), (-17.5, -50.0), (-15, 5.0)]
+    problems = []
+    for order in (levels, list(reversed(levels))):
+        got = sweep_read.mode_crossing(order)
+        if not near(got, -20.625):
+            problems.append(f"crossing at {got} dBm, not -20.625")
+    if sweep_read.mode_crossing([(-25, -1.0), (-20, -5.0)]) is not None:
+        problems.append("a gate never under its pin's mean gives a crossing")
+    problems += must_fail(lambda: sweep_read.mode_crossing([(-25, "3.0.1"), (-20, -5.0)]))
+    return problems
+
+
+CASES = [case_pce_at_known, case_pce_at_garbled, case_mode_crossing, case_known_curve, case_either_order, case_open_end, case_worst_both_orders, case_reads_reruns,
          case_missing_figure, case_garbled_figure, case_refused_run, case_garbled_name]
 
 

@@ -1,0 +1,200 @@
+* ==============================================================================
+* pce_body.spice              Efficiency bench body, drive to report
+* ==============================================================================
+* The including deck reads its matching network and places its bridge as
+* Xcore between RFP, RFN and VDD, with gate nodes G1 to G6.
+
+* ------------------------------------------------------------------------------
+* Drive and load
+* ------------------------------------------------------------------------------
+.include $ROOT/benches/rf_drive.spice
+.param pin_dbm   = -15
+.param rload     = 100k
+.param cload     = 10p
+
+* ------------------------------------------------------------------------------
+* Start values
+* ------------------------------------------------------------------------------
+* Cubics in pin_dbm, fitted to steady states of this bench into 100 kOhm from
+* -25 to 0 dBm: ln(VDD) midway between the corners, the mean of G1 and G3 at
+* tt (never above VDD), and the mean of G2 and G4 at tt as a share of VDD.
+* Every corner's rail lies within 15 % of the fit, except at ss below -20 dBm.
+* Outside the fitted range the end values hold, and VDD scales with the root
+* of rload. start_shift moves every start at once.
+.param start_shift = 0
+.param pin_level   = {pin_dbm}
+.param pin_fit     = {max(-25, min(0, pin_level))}
+.param vdd_est     = {sqrt(rload/1e5)*exp(1.343 + pin_fit*(4.185e-2 + pin_fit*(-3.191e-3 - 1.360e-5*pin_fit)))}
+.param gn_est      = {min(vdd_est, 0.2134 + pin_fit*(4.311e-2 + pin_fit*(4.555e-3 + 1.076e-4*pin_fit)))}
+.param gp_est      = {vdd_est*(0.9735 + pin_fit*(-3.235e-2 + pin_fit*(-5.146e-3 - 1.230e-4*pin_fit)))}
+.param vdd_start   = {vdd_est + start_shift}
+.param gn_start    = {gn_est + start_shift}
+.param gp_start    = {gp_est + start_shift}
+.param gw_start    = {start_shift}
+
+* Settling time and measuring window, each a whole number of RF cycles
+.param settle_cycles = 2000
+.param window_cycles = 866
+.param tsettle   = {settle_cycles/f0}
+.param twindow   = {window_cycles/f0}
+.param tstop     = {tsettle + twindow}
+.param tsave     = {max(0, tsettle - 1/f0)}
+.param step_max  = {1/(60*f0)}
+
+.csparam tsettle   = {tsettle}
+.csparam twindow   = {twindow}
+.csparam tstop     = {tstop}
+.csparam tsave     = {tsave}
+.csparam step_max  = {step_max}
+.csparam rcoil     = {rcoil}
+.csparam rload     = {rload}
+.csparam f0        = {f0}
+
+* ------------------------------------------------------------------------------
+* Source, matching network and pin current probes
+* ------------------------------------------------------------------------------
+Xdrive   pin_p  pin_n  rf_drive
+Vprobe_p pin_p  RFP    0
+Vprobe_n pin_n  RFN    0
+
+* ------------------------------------------------------------------------------
+* Load
+* ------------------------------------------------------------------------------
+Cload    VDD 0 {cload}
+Rload    VDD 0 {rload}
+
+.ic v(VDD)={vdd_start}
++   v(xcore.g1)={gn_start} v(xcore.g3)={gn_start}
++   v(xcore.g2)={gp_start} v(xcore.g4)={gp_start}
++   v(xcore.g5)={gw_start} v(xcore.g6)={gw_start}
+
+.save v(RFP) v(RFN) v(VDD) i(Vprobe_p) i(Vprobe_n) l.xdrive.lcoil_p#branch l.xdrive.lcoil_n#branch
++   v(xcore.g1) v(xcore.g2) v(xcore.g3) v(xcore.g4) v(xcore.g5) v(xcore.g6)
+.options method=trap
+
+* ------------------------------------------------------------------------------
+* Settling run
+* ------------------------------------------------------------------------------
+* Every gate node has a bleed resistor, so the slowest mode decays with a time
+* constant of at most about 500 RF cycles. The gate means and their movement
+* over the window are printed, so a run that has not settled shows. Storing
+* starts one RF cycle ahead of the window, so that no measure begins before the
+* first stored point.
+.control
+tran $&step_max $&tstop $&tsave $&step_max
+let tc   = tsettle
+let td   = tstop
+let tmid = 0.5*(tc + td)
+let node_n = 0.5*(v(xcore.g1) + v(xcore.g3))
+let node_p = 0.5*(v(xcore.g2) + v(xcore.g4))
+let node_w = 0.5*(v(xcore.g5) + v(xcore.g6))
+meas tran gn_early avg node_n from=$&tc to=$&tmid
+meas tran gn_late  avg node_n from=$&tmid to=$&td
+meas tran gp_early avg node_p from=$&tc to=$&tmid
+meas tran gp_late  avg node_p from=$&tmid to=$&td
+meas tran gw_early avg node_w from=$&tc to=$&tmid
+meas tran gw_late  avg node_w from=$&tmid to=$&td
+let gn_mean = 0.5*(gn_early + gn_late)
+let gp_mean = 0.5*(gp_early + gp_late)
+let gw_mean = 0.5*(gw_early + gw_late)
+let move_gn = 2e3*(gn_late - gn_early)
+let move_gp = 2e3*(gp_late - gp_early)
+let move_gw = 2e3*(gw_late - gw_early)
+echo "gate means: gn $&gn_mean gp $&gp_mean gw $&gw_mean V, moved $&move_gn $&move_gp $&move_gw mV over the window"
+
+* ------------------------------------------------------------------------------
+* Figures over the window
+* ------------------------------------------------------------------------------
+meas tran vout_v     avg v(VDD) from=$&tc to=$&td
+meas tran vout_early avg v(VDD) from=$&tc to=$&tmid
+meas tran vout_late  avg v(VDD) from=$&tmid to=$&td
+let drift_pct = 100*2*(vout_late - vout_early)/vout_v
+
+* power into the load, the pins and the coil resistors
+let p_load = v(VDD)*v(VDD)/rload
+let p_pins = v(RFP)*i(Vprobe_p) + v(RFN)*i(Vprobe_n)
+let p_coil = rcoil*(l.xdrive.lcoil_p#branch^2 + l.xdrive.lcoil_n#branch^2)
+meas tran load_w avg p_load from=$&tc to=$&td
+meas tran pins_w avg p_pins from=$&tc to=$&td
+meas tran coil_w avg p_coil from=$&tc to=$&td
+let pce_value     = 100*load_w/pins_w
+let pin_uw        = 1e6*pins_w
+let match_loss_uw = 1e6*coil_w
+
+* differential input admittance at the fundamental
+let phase_c = cos(2*pi*f0*time)
+let phase_s = sin(2*pi*f0*time)
+let v_diff  = v(RFP) - v(RFN)
+let i_diff  = 0.5*(i(Vprobe_p) - i(Vprobe_n))
+let v_cos   = v_diff*phase_c
+let v_sin   = v_diff*phase_s
+let i_cos   = i_diff*phase_c
+let i_sin   = i_diff*phase_s
+meas tran vc avg v_cos from=$&tc to=$&td
+meas tran vs avg v_sin from=$&tc to=$&td
+meas tran ic avg i_cos from=$&tc to=$&td
+meas tran is avg i_sin from=$&tc to=$&td
+let v_sq     = vc*vc + vs*vs
+let cin_ff   = 1e15*(ic*vs - is*vc)/v_sq/(2*pi*f0)
+let rin_kohm = 1e-3*v_sq/(ic*vc + is*vs)
+
+* PMOS gate level, the dual-mode state
+* The pins' common mode is set by the bridge, not by the source, so each PMOS
+* gate is read against the mean of the pin that drives it. A positive figure
+* is the low-power mode, the gate held under that mean.
+meas tran g2_v avg node_p from=$&tc to=$&td
+meas tran rfp_mean avg v(RFP) from=$&tc to=$&td
+meas tran rfn_mean avg v(RFN) from=$&tc to=$&td
+meas tran g2_mean avg v(xcore.g2) from=$&tc to=$&td
+meas tran g4_mean avg v(xcore.g4) from=$&tc to=$&td
+let g2_below_mv = 1e3*(rfn_mean - g2_mean)
+let g4_below_mv = 1e3*(rfp_mean - g4_mean)
+
+* ------------------------------------------------------------------------------
+* Oxide stress over the window
+* ------------------------------------------------------------------------------
+* Gate against source, drain and body of M1 to M6, and the gates of D1 to D8.
+* Every diode gate sits on a node listed here (G1 to G6 or VSS).
+let g1 = v(xcore.g1)
+let g2 = v(xcore.g2)
+let g3 = v(xcore.g3)
+let g4 = v(xcore.g4)
+let g5 = v(xcore.g5)
+let g6 = v(xcore.g6)
+let rp = v(RFP)
+let rn = v(RFN)
+let vr = v(VDD)
+.include $ROOT/benches/oxide_pairs.spice
+let oxide_max_v = 0
+let pair = 0
+while pair < ox_count
+  meas tran ox_peak max ox_$&pair from=$&tc to=$&td
+  if ox_peak > oxide_max_v
+    let oxide_max_v = ox_peak
+  end
+  let pair = pair + 1
+end
+
+* ------------------------------------------------------------------------------
+* Report
+* ------------------------------------------------------------------------------
+echo "vout_v = $&vout_v"
+echo "pin_uw = $&pin_uw"
+echo "match_loss_uw = $&match_loss_uw"
+echo "cin_ff = $&cin_ff"
+echo "rin_kohm = $&rin_kohm"
+echo "g2_v = $&g2_v"
+echo "g2_below_mv = $&g2_below_mv"
+echo "g4_below_mv = $&g4_below_mv"
+echo "drift_pct = $&drift_pct"
+echo "oxide_max_v = $&oxide_max_v"
+if pins_w < 1e-9
+  echo "Error: no RF power reaches the pins"
+else
+  if abs(drift_pct) > 0.5
+    echo "Error: VDD drifts $&drift_pct % over the measuring window"
+  else
+    echo "pce_pct = $&pce_value"
+  end
+end
+.endc
