@@ -21,7 +21,7 @@ ifneq ($(filter pce,$(MAKECMDGOALS)),)
   endif
 endif
 
-.PHONY: typ pce wake match fx sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf dropout crosscheck plot_wake layout pex model clean
+.PHONY: typ pce wake match fx sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf weak_rf_m13 dropout crosscheck plot_wake layout pex model clean
 
 # ------------------------------------------------------------------------------
 # Sequencer cell netlist
@@ -78,7 +78,7 @@ fx:
 # run of crosscheck about as long.
 RECORD_JOBS ?= 4
 
-weak_rf dropout crosscheck: build/sequencer.spice build/sequencer.vvp
+weak_rf weak_rf_m13 dropout crosscheck: build/sequencer.spice build/sequencer.vvp
 	$(need_core)
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
 

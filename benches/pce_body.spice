@@ -18,6 +18,8 @@
 * Cubics in pin_dbm, fitted to steady states of this bench into 100 kOhm from
 * -25 to 0 dBm: ln(VDD) midway between the corners, the mean of G1 and G3 at
 * tt (never above VDD), and the mean of G2 and G4 at tt as a share of VDD.
+* G5 and G6 start at VDD up to 0.25 V, under the level at which D5 and D6
+* hold them.
 * Every corner's rail lies within 15 % of the fit, except at ss below -20 dBm.
 * Outside the fitted range the end values hold, and VDD scales with the root
 * of rload. start_shift moves every start at once.
@@ -30,7 +32,7 @@
 .param vdd_start   = {vdd_est + start_shift}
 .param gn_start    = {gn_est + start_shift}
 .param gp_start    = {gp_est + start_shift}
-.param gw_start    = {start_shift}
+.param gw_start    = {min(vdd_est, 0.25) + start_shift}
 
 * Settling time and measuring window, each a whole number of RF cycles
 .param settle_cycles = 2000

@@ -20,10 +20,10 @@ set transistors {
     M1      M3      nfet_01v8_lvt  10     0.35   4    1.0    G1    VSS   RFP
     M5      M6      nfet_01v8_lvt  0.42   4      1    0.6    G5    RFP   G2
     M2      M4      pfet_01v8_lvt  8      0.35   4    0.8    G2    VDD   RFP
-    D7      D8      pfet_01v8      4      0.5    2    1.4    G2    RFP   G2
+    D7      D8      pfet_01v8      8      0.5    4    1.4    G2    RFP   G2
     D1      D2      nfet_01v8      2      0.5    1    0.8    G1    G1    VSS
     D3      D4      nfet_01v8_lvt  1      0.35   1    0.6    VSS   G1    VSS
-    D5      D6      nfet_01v8_lvt  2.5    0.35   1    0.6    G5    VSS   G5
+    D5      D6      nfet_01v8_lvt  10     0.35   4    0.6    G5    VSS   G5
 }
 
 # The MIM array, one row above the channel. The top plate is the schematic's
@@ -31,7 +31,7 @@ set transistors {
 # be 1.2 um apart.
 set capacitors {
     # name  mirror  W      L      gap    top   bottom
-    C1      C3      8      8      1.2    RFN   G1      # strap clear of the RF crossover
+    C1      C3      6      6      1.2    RFN   G1      # strap clear of the RF crossover
     C2      C4      9      9      1.3    RFN   G2
     C5      C6      2      2      1.3    RFN   G5
     C7      C8      6      6      1.8    VSS   G5
@@ -46,7 +46,7 @@ set capacitors {
 set resistors {
     # name  mirror  L      nx   gap    outer  inner
     RG2     RG4     406    8    2.0    G2     RFN      # RFN riser clear of C1's strap
-    RG5     RG6     1084   20   0.6    G5     VDD
+    RG5     RG6     1084   20   0.6    G5     G1
     RG1     RG3     1084   20   0.6    VDD    G1
 }
 

@@ -34,9 +34,10 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
 # into rload and then into rload/2, settled for the cycles in SETTLES (new
 # amplitude, load step). A new amplitude starts from the last one's state.
 # Below about 1 V the gate-lowering diodes are off or only starting, and G1
-# and G3 follow the rail through their 8 MOhm bleeds, about 350 cycles a time
-# constant, so those phases settle longest (0.4 and 0.5 V at tt and ff, 0.6
-# and 0.75 V at ss). The load step at 2.2 V is the slowest of the upper knots
+# and G3 follow the rail through their 8 MOhm bleeds, about 600 cycles a time
+# constant with the 8 x 8 um couplings, so those phases settle longest (0.4
+# and 0.5 V at tt and ff, 0.6 and 0.75 V at ss). The first phase also brings
+# the rail up from VDD_START and G5 and G6 up through their own 8 MOhm. The load step at 2.2 V is the slowest of the upper knots
 # at ss.
 # At 24 steps a cycle the fitted peak PCE moved by 0.44 points and the
 # dynamic range by 0.23 dB at ss, so 27 are kept.
@@ -45,7 +46,7 @@ SETTLES         = ((1500, 1000), (1500, 1000), (1000, 1000), (1000, 1000), (700,
                    (300, 200),   (300, 200),   (300, 200),   (300, 200),   (300, 200))
 RLOAD           = 100e3
 CLOAD           = 5e-12
-FIRST_SETTLE    = 1500
+FIRST_SETTLE    = 2500
 WINDOW          = 80
 RAMP            = 10
 STEPS_PER_CYCLE = 27

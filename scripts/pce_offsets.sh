@@ -2,32 +2,33 @@
 # ==============================================================================
 # pce_offsets.sh              pce start-offset and drift-guard check
 # ==============================================================================
-# Runs pce at -15 dBm, typical, from the nominal starts and with every start
-# 0.2 V above and below, and requires the three efficiencies to agree within
-# 1 % of PCE. A fourth run starts VDD at 0 V with no settling and a window of
-# 200 cycles, and the bench must refuse its figure on the drift check.
+# At each point below, pce runs from the nominal starts and with every start
+# 0.2 V above and below, and the three efficiencies must agree within 1 % of
+# PCE. A last run at -15 dBm, typical, starts VDD at 0 V with no settling and
+# a window of 200 cycles, and the bench must refuse its figure on the drift
+# check. The points run side by side, one ngspice each.
 
 set -u
 cd "$(dirname "$0")/.."
 
 config=signoff/galux.toml
 out=build/pce_offsets
-pin=-15
+points="-15:tt -25:ss -20:ff"
 mkdir -p "$out"
 
 # ------------------------------------------------------------------------------
 # One pce run, its log's path on stdout
 # ------------------------------------------------------------------------------
 run_pce() {
-    local name=$1
-    shift
+    local name=$1 pin=$2 corner=$3
+    shift 3
     local folder="$out/$name"
     local arguments=(--at "pin_dbm=$pin")
     local setting
     for setting in "$@"; do
         arguments+=(--at "$setting")
     done
-    signoff sim "$config" pce --corner tt -j 1 --out "$folder" "${arguments[@]}" \
+    signoff sim "$config" pce --corner "$corner" -j 1 --out "$folder" "${arguments[@]}" \
         > "$out/$name.txt" 2>&1
     find "$folder" -name run.log -path '*pce*' | head -n 1
 }
@@ -39,16 +40,25 @@ figure() {
 # ------------------------------------------------------------------------------
 # Start offsets
 # ------------------------------------------------------------------------------
-declare -A pce
-for case in nominal:0 above:0.2 below:-0.2; do
-    name=${case%%:*}
-    shift_v=${case#*:}
-    log=$(run_pce "$name" "start_shift=$shift_v")
-    pce[$name]=$( [ -n "$log" ] && figure "$log" pce_pct )
-    printf '%-8s start_shift %5s V  pce_pct %s\n' "$name" "$shift_v" "${pce[$name]:-none}"
+for point in $points; do
+    for case in nominal:0 above:0.2 below:-0.2; do
+        run_pce "${case%%:*}_${point#*:}" "${point%%:*}" "${point#*:}" "start_shift=${case#*:}" \
+            > "$out/${case%%:*}_${point#*:}.path" &
+    done
 done
+run_pce far -15 tt "vdd_start=0" "settle_cycles=0" "window_cycles=200" > "$out/far.path" &
+wait
 
-offsets_ok=$(python3 - "${pce[nominal]:-}" "${pce[above]:-}" "${pce[below]:-}" <<'EOF'
+offsets_ok=yes
+for point in $points; do
+    corner=${point#*:}
+    declare -A pce=()
+    for name in nominal above below; do
+        log=$(cat "$out/${name}_$corner.path")
+        pce[$name]=$( [ -n "$log" ] && figure "$log" pce_pct )
+        printf '%-8s %6s dBm %s  pce_pct %s\n' "$name" "${point%%:*}" "$corner" "${pce[$name]:-none}"
+    done
+    agree=$(python3 - "${pce[nominal]:-}" "${pce[above]:-}" "${pce[below]:-}" <<'EOF'
 import sys
 try:
     values = [float(v) for v in sys.argv[1:]]
@@ -60,11 +70,14 @@ print("yes" if spread <= 0.01 * values[0] else "no")
 print(f"largest difference from nominal: {spread:.3f} points of PCE", file=sys.stderr)
 EOF
 )
+    [ "$agree" = yes ] || offsets_ok=no
+    unset pce
+done
 
 # ------------------------------------------------------------------------------
 # Far start, short settling
 # ------------------------------------------------------------------------------
-log=$(run_pce far "vdd_start=0" "settle_cycles=0" "window_cycles=200")
+log=$(cat "$out/far.path")
 if [ -n "$log" ] && grep -q '^Error: VDD drifts' "$log"; then
     drift_ok=yes
 else
@@ -76,7 +89,7 @@ printf '%-8s vdd_start 0 V, no settling, 200-cycle window  %s\n' far \
 # ------------------------------------------------------------------------------
 # Verdict
 # ------------------------------------------------------------------------------
-echo "offsets agree within 1 % of PCE: $offsets_ok"
+echo "offsets agree within 1 % of PCE at every point: $offsets_ok"
 echo "far start trips the drift check: $drift_ok"
 if [ "$offsets_ok" = yes ] && [ "$drift_ok" = yes ]; then
     echo "pce_offsets: pass"

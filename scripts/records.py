@@ -41,7 +41,7 @@ import model_bench  # noqa: E402
 CROSSING_RAIL = "ss_hot,ff_cold"
 CROSSING_SUPPLY = "ss_hot,ff_cold,ff_hot_low,ss_cold_high"
 IDLE_FIGURES = ["current_ua", "pgood_ua", "clamp_ua", "seq_ua", "released_frac"]
-PCE_FIGURES = ["vout_v", "pce_pct", "pin_uw", "g2_v", "oxide_max_v", "cin_ff", "drift_pct"]
+PCE_FIGURES = ["vout_v", "pce_pct", "pin_uw", "g2_v", "g2_below_mv", "oxide_max_v", "cin_ff", "drift_pct"]
 SWEEP_POWERS = "pin_dbm=" + ",".join(f"{-25 + 2.5 * index:g}" for index in range(11))
 LOADS = "rload=30e3,50e3,100e3,200e3"
 FX_POWERS = "pin_dbm=" + ",".join(f"{-27.5 + 1.25 * index:g}" for index in range(9))
@@ -158,6 +158,18 @@ PLANS = {
         "steps": [
             ("weak_rf_long", "tt", ["pin_dbm=-18,-17,-16,-15,-14,-13,-12,-11"], None, WEAK_FIGURES),
             ("weak_rf_long", "ss,ff", ["pin_dbm=-16,-14,-12"], None, WEAK_FIGURES),
+        ],
+    },
+    "weak_rf_m13": {
+        "config": "benches/records.toml",
+        "title": "Weak-RF Runs of the Macro at -13 dBm",
+        "about": (
+            "The 40 us weak-RF deck of the weak-RF record (benches/weak_rf_long.spice) at -13 dBm of "
+            "available power at tt, ss and ff, the lowest power at which reset is released and held at "
+            "every corner. The figures are read as in that record."),
+        "summary": "weak_rf",
+        "steps": [
+            ("weak_rf_long", "tt,ss,ff", ["pin_dbm=-13"], None, WEAK_FIGURES),
         ],
     },
     "crosscheck": {
@@ -401,14 +413,17 @@ def sweep_summary(all_runs, reruns, by_bench=None):
             summary = sweep_read.summarize(sweep_read.corner_points(chosen, corner))
         except SweepError as problem:
             problems.append(f"At {corner} the figures could not be derived: {problem}.")
-            rows.append([corner, "failed", "", "failed", "failed", "", ""])
+            rows.append([corner, "failed", "", "failed", "failed", "", "", ""])
             continue
         summaries[corner] = summary
         sensitivity = (f"{summary.sensitivity_dbm:.2f}" if summary.sensitivity_dbm is not None else "not reached")
         low = f"{summary.dr_low_dbm:.2f}" + (" (open)" if summary.low_open else "")
         high = f"{summary.dr_high_dbm:.2f}" + (" (open)" if summary.high_open else "")
         dr = f"{summary.dr_db:.2f}" + (" or more" if summary.low_open or summary.high_open else "")
-        rows.append([corner, f"{summary.peak_pce_pct:.1f}", f"{summary.peak_at_dbm:g}", sensitivity, dr, low, high])
+        _, levels = corner_curve(all_runs, corner)
+        crossing = sweep_read.mode_crossing(levels)
+        rows.append([corner, f"{summary.peak_pce_pct:.1f}", f"{summary.peak_at_dbm:g}", sensitivity, dr, low, high,
+                     f"{crossing:.2f}" if crossing is not None else "not swept"])
         for note in ([summary.sensitivity_note] if summary.sensitivity_note else []) + summary.notes:
             problems.append(f"At {corner} {note[0].lower() + note[1:] if note[1:2].islower() else note}.")
 
@@ -418,9 +433,11 @@ def sweep_summary(all_runs, reruns, by_bench=None):
               "the real-number model fitted at the same corner by make model, from the parameter file "
               "build/model/galux_CORNER.params, swept over the points whose pin amplitude lies between "
               "its end knots.", ""]
+    lines += ["The mode crossing is the available power at which G2 rises through the mean of RFN "
+              "(g2_below_mv falls through zero), from the low-power into the high-power mode.", ""]
     lines += simple_table(["Corner", "Peak PCE (%)", "Peak at (dBm avail.)", "Sensitivity (dBm avail.)",
-                           "Dynamic range (dB)", "From (dBm at pins)", "To (dBm at pins)", "Model DR (dB)"],
-                          rows)
+                           "Dynamic range (dB)", "From (dBm at pins)", "To (dBm at pins)", "Mode crossing (dBm avail.)",
+                           "Model DR (dB)"], rows)
     lines += problems + ([""] if problems else [])
     if len(summaries) == len(corners) and summaries:
         worst_sensitivity, worst_range = sweep_read.worst(summaries)
