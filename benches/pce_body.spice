@@ -32,7 +32,7 @@
 .param vdd_start   = {vdd_est + start_shift}
 .param gn_start    = {gn_est + start_shift}
 .param gp_start    = {gp_est + start_shift}
-.param gw_start    = {min(vdd_est, 0.25) + start_shift}
+.param gw_start    = {start_shift + min(vdd_est, 0.25)}
 
 * Settling time and measuring window, each a whole number of RF cycles
 .param settle_cycles = 2000
