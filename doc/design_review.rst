@@ -362,8 +362,14 @@ so.
    * - DR-28
      - The low-power mode trails a plain FX bridge at ss and ff.
      - performance
-     - Not built here; listed as low_power_mode.
-     - None yet.
+     - M5's gate is bled from G1, so M5 pulls G2 under the opposite pin's
+       mean at low power and falls away as D1 lowers G1; C2 grew to
+       9 x 9 um and D7 shrank to 8 um, so G2 takes more of the pin swing
+       (the design failures, section 1.12). The core is now at or ahead of
+       the plain bridge at tt and behind it at ss and ff over part of 0.5
+       to 5 uW, listed as low_power_mode.
+     - ``make fx`` (the bench records, section 19); the row gate_below_pin
+       and the pce figures g2_below_mv and g4_below_mv.
    * - DR-29
      - No load test of power-good alone can both hold at -14 dBm and meet
        the 8 us wake row.
@@ -407,3 +413,60 @@ so.
        reset_hold RST_N reached 0.52, 0.53 and 0.38 of VDD at tt, ss and ff
        (signoff sim on a copy of the tree), against the row's 0.3.
      - Rows wake_pg_early and wake_rst_early on the early bench.
+
+6. Findings of the review of the low-power mode
+===============================================
+
+A reading of the work item on the low-power half of the dual-mode feedback
+found DR-34 to DR-38, each checked against a copy of the pce bench on the
+schematics of commit 63762f9. The table names the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-34
+     - The PMOS gates were compared with half the rail, although the bridge
+       sets the pins' common mode at 0.5 to 0.8 of VDD.
+     - wrong aim
+     - The pce bench prints mean(RFN) minus mean(G2) as g2_below_mv and
+       mean(RFP) minus mean(G4) as g4_below_mv.
+     - Row gate_below_pin at -25 dBm, tt; the sweep record's mode crossing
+       at each corner.
+   * - DR-35
+     - The plain bridge was compared at equal available power behind
+       another network, and as a schematic against an extraction.
+     - false comparison
+     - ``make fx`` runs both bridges as schematics, the plain one behind its
+       own network tuned by ``make match BRIDGE=fx``, and compares them at
+       equal delivered power, interpolated in dB.
+     - ``make fx`` (the bench records, section 19).
+   * - DR-36
+     - Weaker bleeds bring back history-dependent bias and runs past 600 s.
+     - blocks a row, budget
+     - Every gate node keeps its bleed. RG5 runs from G1 at 8 MOhm, and the
+       pce deck starts G5 and G6 near their level. The model drive's first
+       phase settles 2500 cycles, since the 8 MOhm bleeds of G1 and G5 on
+       the larger couplings no longer settled in 1500.
+     - ``make offsets`` at -15 dBm tt, -25 dBm ss and -20 dBm ff; the CI
+       log's run times.
+   * - DR-37
+     - A guard on PCE alone lets the rail at -13 dBm fall below the
+       release rule's margin.
+     - blocks a row
+     - The high-power mode is held on vout_v and PCE at equal available
+       power from -15 to -10 dBm against the sweep of commit 95d3b5a.
+     - ``make sweep``; ``make weak_rf_m13`` (the bench records, section 20).
+   * - DR-38
+     - A larger PMOS gate coupling raises the open oxide figures unseen.
+     - hidden regression
+     - The sweep's and the clamp bench's oxide figures are set against the
+       records of commit 95d3b5a, and a rise goes to the pending rows and
+       the datasheet's limits of use.
+     - ``make sweep``; the clamp bench in CI.
+

@@ -130,6 +130,69 @@ acts on a copy. At ss and -25 dBm, where the start lies 3.7 times above the
 rail, the shorter run is refused on 3 % drift; no row reads that point, and
 the sweep's rerun at 12000 cycles settles it.
 
+1.12 Low-power mode of the PMOS gates
+-------------------------------------
+
+In the core as first drawn, RG2 held G2 on the opposite pin's mean at low
+power, M5 barely conducted with its gate bled to VSS and divided to a tenth
+of the pin swing, and C2 passed about 0.6 of the swing into the load of a
+20 um D7. The core then trailed a plain FX bridge of the same four bridge
+devices by 6 to 15 points at ss and ff between 0.7 and 5 uW delivered. The
+attempts below were hand runs of the pce bench on the schematic (signoff
+sim --schematic, 5000 settling cycles), compared with the plain bridge
+behind its own network at equal delivered power, interpolated in dB.
+
+========================================  ==================================================
+Attempt                                   Result
+========================================  ==================================================
+1, RG2 to VSS                             G2 141 mV under the mean at -20 dBm, ff, but M2
+                                          conducted backwards on the pin's trough, 24.9 %
+                                          against 58.6 % at 3.1 uW
+2, M5 at 1 / 1 um, G5 bled to VDD,        G2 77 mV under at -20 dBm, tt, and still 164 mV
+C7 removed, D7 at 4 um                    at -17.5 dBm, where D7 had not taken over, 15.6
+                                          points behind at tt and 26.8 at ff
+3, RG2 at 1.5 MOhm to RFN with 6 or       G2 23 to 38 mV under at -20 dBm, tt, 32 to 55 mV
+12 MOhm to VSS                            at -17.5 dBm, up to 4.8 points behind there and
+                                          10 points down at -10 dBm
+4, C1 8 x 8 um, C2 9 x 9 um, D7 4 um,     G2 0.5 to 5.5 mV under at ss up to -17.5 dBm,
+G5 bled to VDD through 8 MOhm             but 3 to 8 points lost at -10 dBm at every corner
+(commit d98a42a)                          against the old core at equal delivered power
+========================================  ==================================================
+
+Attempt 4 was traced one change at a time on the old core, at -10 dBm
+behind the same network. C1 at 8 x 8 um alone cost 14 points at tt and ss,
+and what in M1's drive costs them was not traced further. G5 bled from G1
+through 8 MOhm with a 10 um D5 alone gained 3.5 to 4.8 points. D1 lowers G1
+at high power and G5 follows it, which is meant to keep M5 from drawing
+against D7 there. The kept core has C1 at 6 x 6 um, C2 at 9 x 9 um, D7 at
+8 / 0.5 um, G5 bled from G1 and D5 at 10 um. The plain-bridge record (the
+bench records, section 19) gives its standing at ss and ff.
+
+The model's dynamic range at ff, the aim of at least 10 dB, was fitted on
+the extraction of three versions of the nested rectifier's bias (make model,
+each behind its own retuned network).
+
+=====================================================  ========  ========  ========
+Attempt                                                tt (dB)   ss (dB)   ff (dB)
+=====================================================  ========  ========  ========
+1, attempt 4 above                                     not run   12.87     6.31
+2, as 1, D5 at 10 um                                   not run   12.80     6.51
+3, the kept core                                       14.87     12.96     7.57
+=====================================================  ========  ========  ========
+
+At ff PCE stays under 0.8 of its peak below about 12 uW delivered, where the
+core's low-power shelf lies near 52 %, while the peak rose with the
+high-power mode to 70.6 %. The row stays listed with its best figure, 7.57 dB.
+
+1.13 A start offset that signoff did not see
+--------------------------------------------
+
+With G5's start written as ``{min(vdd_est, 0.25) + start_shift}``, signoff
+refused ``--at start_shift=0.2`` as a parameter that the deck never uses,
+although it does. The other starts read ``{vdd_est + start_shift}`` and the
+old G5 start read ``{start_shift}``. signoff took the same start written
+``{start_shift + min(vdd_est, 0.25)}``, which is what the deck now holds.
+
 2. Shunt clamp
 ==============
 

@@ -4,7 +4,8 @@
 # ==============================================================================
 # At each point below, pce runs from the nominal starts and with every start
 # 0.2 V above and below, and the three efficiencies must agree within 1 % of
-# PCE. A last run at -15 dBm, typical, starts VDD at 0 V with no settling and
+# PCE. The -25 dBm point at ss settles 12000 cycles, since the bench's 2000
+# leave its rail drifting from the fitted start. A last run at -15 dBm, typical, starts VDD at 0 V with no settling and
 # a window of 200 cycles, and the bench must refuse its figure on the drift
 # check. The points run side by side, one ngspice each.
 
@@ -13,7 +14,7 @@ cd "$(dirname "$0")/.."
 
 config=signoff/galux.toml
 out=build/pce_offsets
-points="-15:tt -25:ss -20:ff"
+points="-15:tt:2000 -25:ss:12000 -20:ff:2000"
 mkdir -p "$out"
 
 # ------------------------------------------------------------------------------
@@ -41,9 +42,10 @@ figure() {
 # Start offsets
 # ------------------------------------------------------------------------------
 for point in $points; do
+    IFS=: read -r pin corner settle <<< "$point"
     for case in nominal:0 above:0.2 below:-0.2; do
-        run_pce "${case%%:*}_${point#*:}" "${point%%:*}" "${point#*:}" "start_shift=${case#*:}" \
-            > "$out/${case%%:*}_${point#*:}.path" &
+        run_pce "${case%%:*}_$corner" "$pin" "$corner" "start_shift=${case#*:}" "settle_cycles=$settle" \
+            > "$out/${case%%:*}_$corner.path" &
     done
 done
 run_pce far -15 tt "vdd_start=0" "settle_cycles=0" "window_cycles=200" > "$out/far.path" &
@@ -51,12 +53,12 @@ wait
 
 offsets_ok=yes
 for point in $points; do
-    corner=${point#*:}
+    IFS=: read -r pin corner settle <<< "$point"
     declare -A pce=()
     for name in nominal above below; do
         log=$(cat "$out/${name}_$corner.path")
         pce[$name]=$( [ -n "$log" ] && figure "$log" pce_pct )
-        printf '%-8s %6s dBm %s  pce_pct %s\n' "$name" "${point%%:*}" "$corner" "${pce[$name]:-none}"
+        printf '%-8s %6s dBm %s, %s cycles  pce_pct %s\n' "$name" "$pin" "$corner" "$settle" "${pce[$name]:-none}"
     done
     agree=$(python3 - "${pce[nominal]:-}" "${pce[above]:-}" "${pce[below]:-}" <<'EOF'
 import sys
