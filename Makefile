@@ -72,6 +72,7 @@ crossings mismatch: build/sequencer.spice
 # The plain FX bridge beside the core, both as schematics
 fx:
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
+	$(PYTHON) scripts/plot_pce.py $@ doc/plots/pce_$@.png
 
 # The core's records simulate its extraction, so the drawn core must exist.
 # A 40 us weak-RF run takes about half an hour, a transistor-sequencer wake

@@ -13,12 +13,13 @@ make targets. Each entry says what was run and on which netlist.
 2. Run times
 ============
 
-Three CI runs, each in a fresh clone with ``shared`` beside it and
+Four CI runs, each in a fresh clone with ``shared`` beside it and
 ``CI=true bash .ci/run``, ended SIGNOFF OPEN for ``signoff/galux.toml`` and
 SIGNOFF PASS for ``signoff/rectifier_core.toml``: commit 89934b0 on eight
-cores, commit d676c2c on two (``taskset -c 0,1``) and commit 260b1c1 on
-eight. The three commits hold the same circuits and benches, and the last
-two gave the same figure on every row. d676c2c counts each fault's reruns
+cores, commit d676c2c on two (``taskset -c 0,1``), commit 260b1c1 on
+eight and commit 8631562 on two. The first three commits hold the same
+circuits and benches, and d676c2c and 260b1c1 gave the same figure on every
+row; 8631562 holds the reworked core. d676c2c counts each fault's reruns
 once in the log's total and starts the weak-RF runs before the short project
 rows. The log gives the time of each bench run from the run folders' file
 times, which is wall time: it exceeds the CPU time while more runs than
@@ -26,19 +27,19 @@ cores share the machine. The figures of 89934b0 below count each fault's
 reruns once, as the later reader does; that run's own log printed 9482 s,
 with each fault's whole rerun counted beside its runs.
 
-==================================================  =====  ======  ===========  ===========  ===========
-Bench                                               Runs   Budget  89934b0, 8   d676c2c, 2   260b1c1, 8
-==================================================  =====  ======  ===========  ===========  ===========
-wake                                                3      1200    1265         1521         1180
-weak-RF row                                         3      1200    1245         1211         1139
-clamp                                               3      750     837          838          767
-pce, galux and the core's own configuration         10     2000    1088         1104         1146
-pgood, nominal and 30 samples a corner              93     1400    823          815          732
-model and its two faults' reruns                    9      1500    2334         3232         2129
-early, idle, switch, clampac, logic, flow, faults   19     950     777          765          637
-total                                               140    9000    8369         9486         7730
-whole run                                                          1566         4052         1400
-==================================================  =====  ======  ===========  ===========  ===========
+==================================================  =====  ======  ===========  ===========  ===========  ===========
+Bench                                               Runs   Budget  89934b0, 8   d676c2c, 2   260b1c1, 8   8631562, 2
+==================================================  =====  ======  ===========  ===========  ===========  ===========
+wake                                                3      1200    1265         1521         1180         899
+weak-RF row                                         3      1200    1245         1211         1139         715
+clamp                                               3      750     837          838          767          452
+pce, galux and the core's own configuration         10     2000    1088         1104         1146         653
+pgood, nominal and 30 samples a corner              93     1400    823          815          732          456
+model and its two faults' reruns                    9      1500    2334         3232         2129         2547
+early, idle, switch, clampac, logic, flow, faults   19     950     777          765          637          1336
+total                                               140    9000    8369         9486         7730         7058
+whole run                                                          1566         4052         1400         3291
+==================================================  =====  ======  ===========  ===========  ===========  ===========
 
 All figures are seconds. On eight cores the spec runs took 1034 s in
 89934b0 and 899 s in 260b1c1, where the weak-RF runs start at once, and the
@@ -52,6 +53,16 @@ the three. The model bench, at 227 to 248 s a run in 260b1c1, runs nine
 times, and its drive's long settling below 1 V of amplitude is most of it;
 that settling is set by the core's bleeds. The 20 minutes aimed at on eight
 cores are missed and listed.
+
+Commit 8631562 holds the core with the low-power mode of its nested
+rectifier, and its CI run on two cores (``taskset -c 0,1``) took 3291 s,
+every bench's runs 7058 s, both less than d676c2c's. Its wake and weak-RF
+runs are shorter because the core makes power-good sooner; the nested-well
+fault's model reruns now run to their end at every corner, where they used
+to stop on the -15 dBm point's drift check. The early-release fault's logic
+run took 723 s of wall time, over the 600 s aimed at for a run, while it
+shared the two cores with the six model reruns of the other two faults; the
+logic bench alone took 123 s in the same run.
 
 3. Start offsets of the pce bench
 =================================
@@ -75,6 +86,23 @@ VDD at 0 V, no settling                refused, VDD drifts 45.15 %
 
 The three efficiencies agree to the printed digits, and the far start trips
 the drift check as it must.
+
+After the core's low-power rework (the design failures, section 1.12) the
+case runs at three points side by side, each from the three starts, on the
+extracted core of commit 8631562. The -25 dBm point at ss settles 12000
+cycles; at 6000 its three starts still spread 1.3 % of the PCE, with the
+rail drifting 0.2 to 0.3 % over the window.
+
+=====================  ==============  ==============  ==============
+Starts                 -15 dBm, tt     -25 dBm, ss     -20 dBm, ff
+=====================  ==============  ==============  ==============
+nominal                71.8309         24.0889         46.2155
+0.2 V above            71.8310         24.0906         46.2183
+0.2 V below            71.8312         24.0811         46.2146
+=====================  ==============  ==============  ==============
+
+The largest difference from the nominal start is 0.008 points, and the far
+start at -15 dBm and tt is refused on 189.5 % drift.
 
 4. Load switch closing onto VMCU capacitance
 ============================================
@@ -156,21 +184,19 @@ The sequencer drew 0.086 uA after release and 0.086 uA with PD held, against
 
 ``make plot_wake`` ran the wake deck with a second control block that
 writes VDD, VMCU, PGOOD and RST_N by wrdata (``benches/wake_plot.spice``)
-through ``signoff sim`` at tt on the tree of commit 6d160d8 (the extracted
+through ``signoff sim`` at tt on the tree of commit 8631562 (the extracted
 core behind the tuned network, the sequencer co-simulated as logic), and
 ``scripts/plot_wake.py`` drew the datasheet's plot from it. It printed
-power-good at 1.955 us, reset release at 6.504 us and VMCU at 1.649 V at
-10 us, as the CI run of commit d676c2c did.
+power-good at 1.774 us, reset release at 6.504 us and VMCU at 1.651 V at
+10 us, as the CI run of that commit did.
 
-- PGOOD peaks at 0.062 of VDD at 0.72 us (VDD 0.61 V) before its edge.
-  RST_N stays below 0.0005 of VDD once VDD exceeds 0.5 V. Below 0.5 V of
-  VDD, RST_N rises to about 0.11 V at 0.29 us, while the kit cells are not
+- PGOOD peaks at 0.063 of VDD at 0.64 us (VDD 0.63 V) before its edge.
+  RST_N stays below 0.0006 of VDD once VDD exceeds 0.5 V. Below 0.5 V of
+  VDD, RST_N rises to about 0.11 V at 0.27 us, while the kit cells are not
   yet defined; the switch is open then, so the MCU is not supplied.
-- SW_ON rises on the eighth clock edge, at about 3.75 us, eleven edges
-  before the release; VMCU follows from about 3.9 us. VDD falls from 1.70 V
-  to 1.52 V at 4.39 us and recovers to 1.65 V by 6 us. The load check runs
-  from about 5.25 to 6.25 us, and reset is released at 6.50 us with the
-  rail at 1.65 V.
+- VMCU follows the switch from about 4.0 us. VDD falls from 1.71 V to
+  1.52 V at 4.39 us and recovers to 1.65 V by 6 us, and reset is released
+  at 6.50 us with the rail at 1.65 V.
 
 9. PCE of the extracted core against input power
 ================================================
@@ -206,9 +232,10 @@ P (dBm)  Corner  VDD (V)   PCE (%)  Drift (%)    Oxide (V)    G2 (V)  Plain FX (
 -10      ff      1.859     68.8     0.000        2.59         1.78
 =======  ======  ========  =======  ===========  ===========  ======  =============
 
-The differential input capacitance reads 65 to 75 fF at every point, inside
-the 0.4 pF budget. From -15 dBm up the dual-mode core is far ahead of the
-plain bridge. At -20 and -22 dBm it is 2 to 5 points behind at tt and 7 to 18
+These runs describe the core before its low-power rework; sections 14 and
+19 hold the present core's figures. The differential input capacitance
+reads 65 to 75 fF at every point, inside the 0.4 pF budget. From -15 dBm up
+the dual-mode core is far ahead of the plain bridge. At -20 and -22 dBm it is 2 to 5 points behind at tt and 7 to 18
 points behind at ss and ff, so the aim of a core nowhere behind the plain
 bridge is missed there and listed. The oxide exceeds 2.0 V from -12 dBm up
 (the design failures, section 1.10).
@@ -343,17 +370,35 @@ stopped unfinished. The miswiring to VSS moves every figure of the model:
 at tt the dynamic range from 16.9 to 8.5 dB, the peak PCE from 75.1 to
 69.7 % and the model's rail at -15 dBm from 1.056 to 0.853 V.
 
+After the low-power rework, ``make model CORNER=tt``, ``ss`` and ``ff`` ran
+again on the tree of commit 4d5c4cb, three fits side by side, and the CI run
+of commit 8631562 repeated them with the same figures: dynamic range 14.87,
+12.96 and 7.57 dB, peak PCE 76.8, 81.7 and 70.6 %, and the -15 dBm rail
+within 0.18, 0.54 and 0.39 % of the transistors at tt, ss and ff. The drive's
+first phase now settles 2500 cycles; at 1500 it drifted 0.58 % at tt and the
+bench would have rerun the whole staircase at three times the settling. The
+nested-well fault, run by hand through ``signoff sim`` on a patched copy of
+commit 4d5c4cb with its layout rebuilt, gave 7.54, 6.06 and 7.47 dB, above
+the row's 6 dB at every corner, and every corner's -15 dBm point printed its
+figures. It stays listed as not caught.
+
 14. PCE sweep of the extracted core
 ===================================
 
 ``make sweep`` ran the pce bench from -25 to 0 dBm in 2.5 dB steps at tt,
-ss and ff. No run was refused on drift; the largest drift was 0.47 % at ss
-and -25 dBm. The generated record below gives every run, the sensitivity
-and dynamic range of each corner, and the model's dynamic range beside it.
-The sweep's dynamic range is 17.2, 13.9 and 8.0 dB at tt, ss and ff
-against the model's 16.9, 12.6 and 8.0 dB. The pce bench holds the core
-without the clamp, so above about -10 dBm its rail and oxide readings are
-those of a bare core.
+ss and ff on the reworked core, on the tree of commit 8631562. Only the
+-25 dBm point at ss was refused on drift (1.9 %), and its rerun at 12000
+cycles settled. The generated record below gives every run, the
+sensitivity, dynamic range and mode crossing of each corner, and the
+model's dynamic range beside it. The sweep's dynamic range is 15.7, 14.4 and
+7.8 dB at tt, ss and ff against the model's 14.9, 13.0 and 7.6 dB, and G2
+rises through the mean of RFN at -21.5, -20.0 and -22.2 dBm. Against the
+sweep of commit 95d3b5a, from -15 to -10 dBm, PCE moved by -2.0 to +9.3
+points and the rail by +1.8 to +67.3 mV, both at equal available power,
+and the oxide rose by 0.02 to 0.20 V. The pce bench holds the core without
+the clamp, so above about -10 dBm its rail and oxide readings are those of
+a bare core. The uncommitted changes that the record names were edits of
+the documents and of the pending list.
 
 .. include:: records/sweep.rst
 
@@ -416,3 +461,61 @@ was needed for it. The uncommitted changes that the record names were edits
 of the datasheet and the design failures. The record is below.
 
 .. include:: records/crosscheck.rst
+
+19. Core against a plain FX bridge
+==================================
+
+``make match BRIDGE=fx`` tuned the plain bridge's own network at -13.5 dBm
+and tt (198.7 nH a leg, 301.6 fF, 0.619 of the available power at its pins).
+``make fx`` then ran the plain bridge and the core's schematic from -27.5 and
+-26 dBm up in 1.25 dB steps at tt, ss and ff, each settling 5000 cycles, on
+the tree of commit 8631562; nine low-power points of the core drifted and
+settled when rerun at 12000 cycles. The core is ahead of the plain bridge
+from 0.5 to about 1.4 uW delivered at tt and to about 1.0 uW at ff, and
+behind above that at every corner, by up to 4.0 points at tt, 5.6 at ss and
+10.9 at ff among the core's own points. On the schematic, behind the network
+tuned on the extraction, G2 rises through the mean of RFN at -18.1, -18.3
+and -18.7 dBm. The uncommitted changes that the record names were edits of
+the documents and the pending list.
+
+.. include:: records/fx.rst
+
+20. Weak RF at -13 dBm
+======================
+
+``make weak_rf_m13`` ran the 40 us weak-RF deck at -13 dBm at tt, ss and ff
+on the reworked core, on the tree of commit 8631562. Reset was released once
+at every corner, at 7.25, 7.50 and 7.25 us at tt, ss and ff, and never
+asserted again, with the rail over the second half of the run at 1.356,
+1.341 and 1.293 V. The record is below.
+
+The same deck at -14 dBm, run by hand through ``signoff sim benches/records.toml
+weak_rf_long --corner tt,ss,ff --at pin_dbm=-14`` on the tree of commit
+8631562, released reset once at 8.00 and 8.25 us at tt and ss and held it,
+with VMCU at 1.192 and 1.186 V or more after the release. At ff the switch
+closed nine times with reset held, and reset was never released.
+
+.. include:: records/weak_rf_m13.rst
+
+21. Core at the crossings
+=========================
+
+``signoff sim benches/crossings.toml pce --corner ss_hot,ff_cold --at
+pin_dbm=-22.5,-15,-12`` ran the reworked core's extraction on the tree of
+commit 8631562. The figures are below.
+
+=========  =========  ========  ========  ===========  ===========  ==========
+Crossing   Pin (dBm)  VDD (V)   PCE (%)   Pins (uW)    G2 under     Oxide (V)
+                                                       RFN (mV)
+=========  =========  ========  ========  ===========  ===========  ==========
+ss_hot     -22.5      0.379     62.1      2.31         0.45         0.56
+ss_hot     -15        1.062     75.2      15.01        -312.6       1.46
+ss_hot     -12        1.538     78.6      30.12        -690.8       2.27
+ff_cold    -22.5      0.392     63.3      2.42         3.97         0.55
+ff_cold    -15        0.978     63.2      15.12        -161.4       1.22
+ff_cold    -12        1.503     74.8      30.16        -580.2       2.12
+=========  =========  ========  ========  ===========  ===========  ==========
+
+The rail at -12 dBm holds 1.0 V at both crossings, and G2 stays under the
+mean of RFN at -22.5 dBm.
+

@@ -19,11 +19,12 @@ of the core below comes from its extracted netlist; the other blocks are
 simulated as their schematics. In the whole-macro decks (wake, clamp, weak
 RF, drop-out) the sequencer is its synthesised gate netlist run as logic in
 Icarus inside ngspice, received and driven by kit cells on the rail; in the
-early and idle decks it is the same netlist as kit transistor cells. Unless a section names another run, the figures come from the CI run
-of ``make test`` on commit d676c2c on two cores, which ran ``signoff run`` on
-``signoff/galux.toml`` and on ``signoff/rectifier_core.toml``. The eight-core
-CI run of commit 260b1c1 has the same circuits and benches and gave the same
-verdicts and the same figure on every row.
+early and idle decks it is the same netlist as kit transistor cells. Unless
+a section names another run, the figures come from the CI run of ``make
+test`` on commit 8631562 on two cores, which ran ``signoff run`` on
+``signoff/galux.toml`` and on ``signoff/rectifier_core.toml``. That commit
+holds the core with the low-power mode of its nested rectifier; later
+commits change only documents, records and plot scripts.
 
 2. Pins
 =======
@@ -82,47 +83,78 @@ The rectifier core's figures from the pce bench are listed below, with 10 pF
 and 100 kOhm on VDD and no clamp. Input power is the available power of the
 50 Ohm source, and PCE is the load power over the power delivered to the RF
 pins. They come from ``make sweep``, ``signoff sim`` runs on the extraction
-of the drawn core on the tree of commit e713473 (the bench records, section
-14). Their -15 dBm rows are within 0.1 points of the CI run's pce bench
-(69.16, 78.15 and 52.98 % at tt, ss and ff), which settles fewer cycles.
+of the drawn core on the tree of commit 8631562 (the bench records, section
+14). Its -15 dBm rows are the CI run's (71.83, 78.50 and 62.26 % at tt, ss
+and ff). G2 under RFN is mean(RFN) minus mean(G2): positive in the
+low-power mode, negative once D7 lifts G2.
 
-======  =========  ========  ========  ===========  ========  ===========
-Corner  Pin (dBm)  VDD (V)   PCE (%)   Pins (uW)    G2 (V)    Oxide (V)
-======  =========  ========  ========  ===========  ========  ===========
-tt      -25        0.215     43.6      1.06         0.10      0.51       
-tt      -20        0.575     69.6      4.75         0.32      0.74       
-tt      -15        1.054     69.2      16.06        0.73      1.34       
-tt      -12.5      1.462     75.2      28.42        1.21      2.00       
-tt      -10        1.953     74.4      51.26        1.81      2.71       
-tt      -5         2.901     49.1      171.51       2.95      3.92       
-ss      -25        0.061     11.4      0.33         0.01      0.49       
-ss      -20        0.513     66.1      3.98         0.32      0.76       
-ss      -15        1.077     78.2      14.82        0.71      1.36       
-ss      -12.5      1.470     80.8      26.74        1.17      2.01       
-ss      -10        1.943     79.0      47.79        1.77      2.71       
-ss      -5         2.841     51.9      155.39       2.89      3.90       
-ff      -25        0.220     33.7      1.43         0.09      0.46       
-ff      -20        0.480     43.8      5.25         0.27      0.64       
-ff      -15        0.940     53.0      16.68        0.69      1.22       
-ff      -12.5      1.364     65.6      28.38        1.18      1.88       
-ff      -10        1.859     68.8      50.20        1.78      2.59       
-ff      -5         2.836     46.4      173.15       2.89      3.79       
-======  =========  ========  ========  ===========  ========  ===========
+======  =========  ========  ========  ===========  ========  ==========  ===========
+Corner  Pin (dBm)  VDD (V)   PCE (%)   Pins (uW)    G2 (V)    G2 under    Oxide (V)
+                                                              RFN (mV)
+======  =========  ========  ========  ===========  ========  ==========  ===========
+tt      -25        0.238     48.3      1.18         0.07      6.4         0.52
+tt      -20        0.575     68.1      4.86         0.30      -4.6        0.68
+tt      -15        1.073     71.8      16.04        0.82      -259.3      1.40
+tt      -12.5      1.485     77.7      28.35        1.37      -592.2      2.12
+tt      -10        1.967     75.2      51.46        1.96      -921.5      2.89
+tt      -5         2.646     41.1      170.41       2.52      -1142.7     3.69
+ss      -25        0.125     24.1      0.65         0.01      3.5         0.52
+ss      -20        0.576     74.9      4.42         0.30      0.5         0.70
+ss      -15        1.086     78.5      15.03        0.78      -218.8      1.38
+ss      -12.5      1.476     81.6      26.70        1.31      -538.0      2.06
+ss      -10        1.965     81.4      47.47        1.95      -921.0      2.90
+ss      -5         2.686     45.1      159.96       2.55      -1160.1     3.76
+ff      -25        0.205     29.3      1.43         0.05      5.3         0.45
+ff      -20        0.492     46.2      5.24         0.27      -11.5       0.62
+ff      -15        1.007     62.3      16.30        0.83      -292.8      1.38
+ff      -12.5      1.417     71.5      28.09        1.37      -615.8      2.08
+ff      -10        1.860     66.8      51.78        1.85      -866.6      2.73
+ff      -5         2.539     37.3      172.84       2.43      -1094.0     3.53
+======  =========  ========  ========  ===========  ========  ==========  ===========
 
 Above -10 dBm the rail of the bare core passes the clamp's knee, so those
-rows describe the core alone. G2, the PMOS gate of the dual-mode feedback,
-moves from near VSS at -25 dBm toward VDD as the input rises, which is the
-feedback's change of mode. The plot shows the sweep at the three corners
-with the fitted model's curve beside it.
+rows describe the core alone. At low input M5 holds G2 a few millivolts
+under the mean of RFN, the forward mode, and from -21.5, -20.0 and
+-22.2 dBm at tt, ss and ff D7 lifts it above that mean, the reverse mode
+(the sweep record's mode crossing). The plot shows the sweep at the three
+corners with the fitted model's curve beside it.
 
 .. image:: plots/pce_sweep.png
 
-Over ten mismatch samples at -15 dBm the PCE spreads 68.2 to 69.8 % at tt
-and 77.7 to 78.4 % at ss (the bench records, section 10). At -20 and
--22 dBm at ss and ff a plain FX bridge of the same bridge devices does
-better, by 7 to 18 points; from -15 dBm up the dual-mode core is far ahead.
+From -15 to -10 dBm the rework of the low-power mode left every corner
+within 2 points of PCE of the core before it, at equal available power, and
+raised the rail by 1.8 to 67 mV. Above -10 dBm the bare core now gives
+up to 9 points less, which the clamp hides in the macro. The ten-sample
+mismatch runs at -15 dBm (the bench records, section 10) were made on the
+core before the rework and were not repeated.
 
-4.2 Sensitivity and dynamic range
+4.2 Against a plain FX bridge
+-----------------------------
+
+``make fx`` runs the core's schematic beside a plain FX bridge of the same
+four bridge devices, each gate on the opposite pin, behind its own network,
+and compares the two at equal power delivered to the pins (the bench
+records, section 19). Both are schematics, the core behind the network
+tuned on its extraction and the plain bridge behind the one that ``make
+match BRIDGE=fx`` tuned on it. Their differences in points of PCE are listed
+below.
+
+======  ==========  ==========  ==========  ==========  ==========
+Corner  0.5 uW      1.0 uW      1.5 uW      2.5 uW      5.0 uW
+======  ==========  ==========  ==========  ==========  ==========
+tt      +3.2        +2.9        +1.4        -5.6        +0.1
+ss      -2.7        -3.5        -5.5        -5.6        -1.9
+ff      +4.5        +1.9        -3.3        -11.1       -5.0
+======  ==========  ==========  ==========  ==========  ==========
+
+The core is ahead at the low end at tt and ff and behind above about
+1.5 uW at every corner, most at ff. The aim of a core nowhere behind the plain
+bridge from 0.5 to 5 uW is missed and listed (the design failures, section
+1.12).
+
+.. image:: plots/pce_fx.png
+
+4.3 Sensitivity and dynamic range
 ---------------------------------
 
 The sensitivity is the available power at which the rail reaches 1.0 V
@@ -135,12 +167,12 @@ corner (section 6).
 ======  =================  ==================  ==================  ==============
 Corner  Sensitivity (dBm)  DR, sweep (dB)      DR, model (dB)      Peak PCE (%)
 ======  =================  ==================  ==================  ==============
-tt      -15.48             17.18               16.84               75.2
-ss      -15.66             13.88               12.51               80.8
-ff      -14.65             8.01                8.02                68.8
+tt      -15.62             15.69               14.87               77.7
+ss      -15.75             14.36               12.96               81.6
+ff      -15.06             7.80                7.56                71.5
 ======  =================  ==================  ==================  ==============
 
-4.3 PCE against load
+4.4 PCE against load
 --------------------
 
 The pce bench at -15 dBm and tt with other loads on VDD gave the figures
@@ -158,17 +190,18 @@ Load (kOhm)     VDD (V)   PCE (%)   Pins (uW)
 
 .. image:: plots/pce_load.png
 
-4.4 Drawn core
+4.5 Drawn core
 --------------
 
-The drawn core, below, covers 73.85 um by 78.55 um, 5800.5 um2, against the
-6.48e3 um2 of the reference paper's core. Its extraction adds 169.9 fF of
-wiring capacitance in all; the differential input capacitance stays near
-70 fF against the 0.4 pF budget.
+The drawn core, below, covers 96.25 um by 81.50 um, 7843.9 um2, against the
+6.48e3 um2 of the reference paper's core and the 10000 um2 budget. The 8 MOhm
+bleeds of G1, G3, G5 and G6 take most of it. Its extraction adds 175.7 fF of
+wiring capacitance in all (CI run of commit 8631562); the differential input
+capacitance reads 67.8 fF at -13.5 dBm and tt against the 0.4 pF budget.
 
 .. image:: plots/rectifier_core.png
 
-4.5 Rail and housekeeping
+4.6 Rail and housekeeping
 -------------------------
 
 The rail and housekeeping figures are listed below.
@@ -176,8 +209,8 @@ The rail and housekeeping figures are listed below.
 ====================================================  =======  =======  =======
 Figure                                                tt       ss       ff
 ====================================================  =======  =======  =======
-Highest rail from a 0 V start at 0 dBm, PD high (V)   1.823    1.874    1.736
-Settled rail at 0 dBm (V)                             1.801    1.851    1.716
+Highest rail from a 0 V start at 0 dBm, PD high (V)   1.829    1.883    1.736
+Settled rail at 0 dBm (V)                             1.805    1.857    1.716
 Clamp knee at 0.25 mA, clamp alone (V)                1.843    1.895    1.758
 Clamp loop phase margin, worst of the sweep (deg)     78.5     78.9     79.0
 Power-good rising threshold, 3 sigma high (V)         1.357    1.371    1.322
@@ -232,10 +265,10 @@ times below are from RF onset.
 ============================  =======  =======  =======
 Figure                        tt       ss       ff
 ============================  =======  =======  =======
-Power-good (us)               1.955    2.589    1.591
-Reset release (us)            6.504    7.254    6.253
+Power-good (us)               1.774    2.107    1.574
+Reset release (us)            6.504    6.754    6.253
 Reset assertions to 10 us     0        0        0
-VMCU at 10 us (V)             1.649    1.696    1.546
+VMCU at 10 us (V)             1.651    1.698    1.548
 Highest PGOOD before PG       0.085    0.139    0.043
 Highest RST_N before PG       0.0006   0.0020   0.0004
 ============================  =======  =======  =======
@@ -255,7 +288,7 @@ within 2 ns, VMCU at 10 us within 0.7 mV and the rail at release within
 The sequencer closes the switch on the eighth clock edge after power-good,
 counting its two synchroniser stages. From the fourteenth to the eighteenth
 edge it raises CHECK, which narrows power-good's hysteresis to the check
-level of section 4.5, so that a loaded rail still under that level drops
+level of section 4.6, so that a loaded rail still under that level drops
 power-good and resets the sequencer with RST_N low. One cycle without the
 check follows, and RST_N rises on the nineteenth edge, eleven edges
 (2.75 us at 4 MHz) after the switch closed. A power-down request drops RST_N
@@ -266,7 +299,7 @@ later. Loss of power-good drops both at once.
 
 The plot is from the wake deck at tt with a second control block that
 writes the four nodes (``benches/wake_plot.spice``), run by ``make
-plot_wake`` through ``signoff sim`` on the tree of commit 6d160d8 and drawn
+plot_wake`` through ``signoff sim`` on the tree of commit 8631562 and drawn
 by ``scripts/plot_wake.py`` (the bench records, section 8). Its figures
 equal the CI run's wake deck at tt. It was not run by CI.
 
@@ -309,8 +342,19 @@ input power at which reset is released lies between -14 and -13 dBm at tt,
 ss and ff. At -17 dBm and below at tt, and at -16 dBm at ff, the rail does
 not reach the rising threshold, and the switch does not close. The sign-off
 rows weak_rf_held and weak_rf_once run one switch cycle at -14 dBm from a
-rail preset under the falling threshold, and gave no release at any corner
-in the CI run.
+rail preset under the falling threshold. On the core before its low-power
+rework they gave no release at any corner. On the reworked core (CI run of
+commit 8631562) reset is released once at 5.75 us and held to the end of
+the 10 us run at tt and ss, with VMCU at 1.20 and 1.19 V, and at ff the
+switch closes twice with reset held. The 40 us deck at -13 dBm on the
+reworked core (``make weak_rf_m13``, the bench records, section 20) released
+reset once at 7.25, 7.50 and 7.25 us at tt, ss and ff and held it, with the
+rail over the second half of the run at 1.356, 1.341 and 1.293 V. At
+-14 dBm the same deck released reset once and held it at tt and ss, with
+VMCU at 1.19 V or more, and at ff the switch cycled nine times with reset
+held (a hand run, the bench records, section 20). The lowest input power at
+which reset is released now lies between -15 and -14 dBm at tt and ss. The
+table above is from the core before the rework.
 
 5.2 Drop-out
 ------------
@@ -360,11 +404,11 @@ listed below, from the model bench's runs in the CI run named in section 1.
 =====================================  ==============  ==============  ==============
 Parameter                              tt              ss              ff
 =====================================  ==============  ==============  ==============
-Effective threshold Vth (V)            0.105           0.074           0.114
-Series resistance Rs (kOhm)            8.44            11.80           7.42
-Reverse leakage Ileak (uA)             4.40            2.00            9.06
-kappa                                  0.835           0.888           0.761
-Input capacitance Cin (fF)             70.0            73.5            66.8
+Effective threshold Vth (V)            0.107           0.090           0.118
+Series resistance Rs (kOhm)            7.46            8.99            7.07
+Reverse leakage Ileak (uA)             3.57            2.04            5.65
+kappa                                  0.872           0.900           0.842
+Input capacitance Cin (fF)             68.1            71.5            65.1
 Clamp knee (V)                         1.706           1.765           1.602
 Clamp slope (Ohm)                      681             651             771
 Power-good rising, falling (V)         1.276, 1.151    1.283, 1.156    1.242, 1.118
@@ -384,13 +428,13 @@ same runs.
 ======  ===================  ======================  ===========  ============  ==============
 Corner  Model at -15 dBm     Transistors             Error (%)    DR (dB)       Peak PCE (%)
 ======  ===================  ======================  ===========  ============  ==============
-tt      1.0561 V, 69.2 %     1.0536 V, 69.1 %        0.24         16.84         75.2
-ss      1.0821 V, 78.2 %     1.0760 V, 78.1 %        0.57         12.51         80.2
-ff      0.9408 V, 53.3 %     0.9400 V, 53.0 %        0.08         8.02          68.3
+tt      1.0752 V, 71.7 %     1.0733 V, 71.8 %        0.18         14.87         76.8
+ss      1.0920 V, 78.4 %     1.0861 V, 78.5 %        0.54         12.96         81.7
+ff      1.0034 V, 61.9 %     1.0074 V, 62.3 %        0.39         7.57          70.6
 ======  ===================  ======================  ===========  ============  ==============
 
 The model's highest rail at 0 dBm with the switch open, set by the fitted
-clamp, is 1.794, 1.843 and 1.708 V at tt, ss and ff. A project row holds it
+clamp, is 1.795, 1.849 and 1.700 V at tt, ss and ff. A project row holds it
 to the clamp row's 1.95 V, so that a clamp whose knee has moved fails a
 figure of the model.
 
@@ -406,28 +450,33 @@ which ``make model CORNER=tt`` writes.
 ================
 
 The rectifier's gate oxides see more than the design budget of 2.0 V from
-about -12.5 dBm up. The highest available input power at which every oxide
+about -13 dBm up. The highest available input power at which every oxide
 of the bare core stays within 2.0 V, read from the sweep (section 4.1) by
 linear interpolation, is listed below, with the oxide reading of the whole
 macro at -10 dBm from RF onset (wake bench, the clamp and the load in
-place) and at 0 dBm with the switch open (clamp bench).
+place) and at 0 dBm with the switch open (clamp bench), from the CI run of
+commit 8631562.
 
 ======  ======================  ==================  ==================
 Corner  Highest safe Pin (dBm)  Oxide at -10 dBm    Oxide at 0 dBm,
                                 (V)                 clamped (V)
 ======  ======================  ==================  ==================
-tt      -12.5                   2.42                3.30
-ss      -12.5                   2.50                3.40
-ff      -12.1                   2.29                3.11
+tt      -12.9                   2.58                3.00
+ss      -12.7                   2.64                3.08
+ff      -12.8                   2.44                2.85
 ======  ======================  ==================  ==================
+
+The rework of the low-power mode raised the -10 dBm readings by 0.14 to
+0.16 V and lowered the highest safe input from -12.5, -12.5 and -12.1 dBm,
+because the larger PMOS gate coupling swings G2 further; at 0 dBm the
+clamped readings fell by 0.26 to 0.32 V.
 
 Above that power the core works, with the rows of the specification met, but
 its oxides are stressed beyond the budget. Three recorded attempts did not
 bring the -10 dBm point of the bare core within 2.0 V, because its rail
 reaches 1.86 to 1.95 V there (the design failures, section 1.10); in the
 macro the load and the clamp hold the rail near 1.7 V and the oxides still
-see 2.29 to 2.50 V. Both oxide rows stay open. At 0 dBm the clamp bench also
-reads 3.26 V at ss, 70 C with low passives (crossing record).
+see 2.44 to 2.64 V. Both oxide rows stay open.
 
 At ff and 70 C the clamp's knee falls to 1.758 V at 0.25 mA (clampac bench),
 which is the top of the rail there. With the rail held at 1.8 V, the top of

@@ -365,9 +365,10 @@ so.
      - M5's gate is bled from G1, so M5 pulls G2 under the opposite pin's
        mean at low power and falls away as D1 lowers G1; C2 grew to
        9 x 9 um and D7 shrank to 8 um, so G2 takes more of the pin swing
-       (the design failures, section 1.12). The core is now at or ahead of
-       the plain bridge at tt and behind it at ss and ff over part of 0.5
-       to 5 uW, listed as low_power_mode.
+       (the design failures, section 1.12). The core is ahead of the plain
+       bridge from 0.5 to about 1.4 uW at tt and 1.0 uW at ff, and behind
+       above that at every corner, by up to 5.6 points at tt and ss and 11
+       at ff; listed as low_power_mode.
      - ``make fx`` (the bench records, section 19); the row gate_below_pin
        and the pce figures g2_below_mv and g4_below_mv.
    * - DR-29

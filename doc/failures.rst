@@ -166,7 +166,7 @@ through 8 MOhm with a 10 um D5 alone gained 3.5 to 4.8 points. D1 lowers G1
 at high power and G5 follows it, which is meant to keep M5 from drawing
 against D7 there. The kept core has C1 at 6 x 6 um, C2 at 9 x 9 um, D7 at
 8 / 0.5 um, G5 bled from G1 and D5 at 10 um. The plain-bridge record (the
-bench records, section 19) gives its standing at ss and ff.
+bench records, section 19) gives its standing at every corner.
 
 The model's dynamic range at ff, the aim of at least 10 dB, was fitted on
 the extraction of three versions of the nested rectifier's bias (make model,

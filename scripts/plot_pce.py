@@ -2,10 +2,11 @@
 # ==============================================================================
 # plot_pce.py                 PCE plots for the datasheet
 # ==============================================================================
-"""Plot PCE against delivered power (sweep) or against load (loads).
+"""Plot PCE against delivered power (sweep, fx) or against load (loads).
 
     python3 scripts/plot_pce.py sweep doc/plots/pce_sweep.png
     python3 scripts/plot_pce.py loads doc/plots/pce_load.png
+    python3 scripts/plot_pce.py fx doc/plots/pce_fx.png
 
 Both read the run folders that make sweep and make loads leave under
 build/records/. The sweep plot adds, for each corner that make model has
@@ -34,11 +35,11 @@ import model_bench  # noqa: E402
 CORNERS = {"tt": "tt, 27 C", "ss": "ss, 0 C", "ff": "ff, 70 C"}
 
 
-def plan_runs(plan):
+def plan_runs(plan, bench="pce"):
     runs = {}
-    for folder in sorted((ROOT / "build" / "records" / plan).glob("*_pce*")):
+    for folder in sorted((ROOT / "build" / "records" / plan).glob(f"*_{bench}*")):
         if folder.is_dir():
-            runs.update(sweep_read.read_folder(folder, "pce"))
+            runs.update(sweep_read.read_folder(folder, bench))
     if not runs:
         raise SweepError(f"no pce run under build/records/{plan}; run make {plan} first")
     return runs
@@ -60,6 +61,16 @@ def model_curve(corner):
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
+def finish_delivered(figure, axes, title, legend_size, image):
+    axes.set_xlabel("power delivered to RFP, RFN (dBm)")
+    axes.set_ylabel("PCE at the pins (%)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(image)
+
+
 def plot_sweep(image):
     chosen = sweep_read.best_runs(plan_runs("sweep"))
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -72,13 +83,24 @@ def plot_sweep(image):
         curve = model_curve(corner)
         if curve:
             axes.plot(*curve, linestyle="--", linewidth=1.0, color=line.get_color(), label=f"{label}, model")
-    axes.set_xlabel("power delivered to RFP, RFN (dBm)")
-    axes.set_ylabel("PCE at the pins (%)")
-    axes.set_title("Rectifier core into 100 kOhm, extracted layout and model", fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(image)
+    finish_delivered(figure, axes, "Rectifier core into 100 kOhm, extracted layout and model", 8, image)
+
+
+def plot_fx(image):
+    bridges = [("pce", "dual-mode core", "-"), ("pce_fx", "plain FX bridge", ":")]
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for bench, name, style in bridges:
+        # points still refused for drift after their reruns are left out
+        settled = {key: value for key, value in sweep_read.best_runs(plan_runs("fx", bench)).items()
+                   if not value[2]}
+        for index, (corner, label) in enumerate(CORNERS.items()):
+            points = sweep_read.corner_points(settled, corner)
+            axes.plot([point.delivered_dbm for point in points], [point.pce_pct for point in points],
+                      linestyle=style, marker="o", markersize=2.5, linewidth=1.2, color=f"C{index}",
+                      label=f"{label}, {name}")
+    for level in (0.5, 5.0):
+        axes.axvline(10 * math.log10(level / 1000), color="grey", linewidth=0.6)
+    finish_delivered(figure, axes, "Core against a plain FX bridge, schematics, 0.5 to 5 uW marked", 7, image)
 
 
 def plot_loads(image):
@@ -121,14 +143,11 @@ def plot_loads(image):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("plan", choices=["sweep", "loads"])
+    parser.add_argument("plan", choices=["sweep", "loads", "fx"])
     parser.add_argument("image", help="PNG to write")
     arguments = parser.parse_args()
     try:
-        if arguments.plan == "sweep":
-            plot_sweep(arguments.image)
-        else:
-            plot_loads(arguments.image)
+        {"sweep": plot_sweep, "loads": plot_loads, "fx": plot_fx}[arguments.plan](arguments.image)
     except SweepError as problem:
         sys.exit(f"plot_pce: {problem}")
     return 0

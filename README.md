@@ -41,7 +41,7 @@ pulling the rail below the falling threshold of power-good.
 ## 2. Results
 
 The table below gives every row of the specification as the CI run of
-`make test` on commit d676c2c measured it on two cores (a fresh clone with
+`make test` on commit 8631562 measured it on two cores (a fresh clone with
 `shared` beside it, `CI=true taskset -c 0,1 bash .ci/run`). The rectifier
 core is drawn, and every bench that holds it (pce, wake, weak-RF, clamp,
 model) simulates its extraction; the other blocks are their schematics. In
@@ -58,22 +58,22 @@ of 28 devices and 4 ports, and the rail at -12 dBm met on the extraction.
 
 | Row | Limit | Worst | At | Netlist | Status |
 |-----|-------|-------|----|---------|--------|
-| main_typ, VMCU 10 us after -10 dBm onset | at least 1.0 V | 1.649 V | tt | extracted core, schematic rest, sequencer as logic | met |
-| main, the same at every corner | at least 1.0 V | 1.546 V | ff | extracted core, schematic rest, sequencer as logic | met |
-| sensitivity, rail across 100 kOhm at -12 dBm | at least 1.0 V | 1.460 V | ff | extracted core | met |
-| pce_m15, PCE at -15 dBm | at least 30 % | 53.0 % | ff | extracted core | met |
-| pce_m25, PCE at -25 dBm, stretch | at least 15 % | 43.7 % | tt | extracted core | met |
-| wake_release, reset release | at most 8 us | 7.25 us | ss | extracted core, schematic rest, sequencer as logic | met |
+| main_typ, VMCU 10 us after -10 dBm onset | at least 1.0 V | 1.651 V | tt | extracted core, schematic rest, sequencer as logic | met |
+| main, the same at every corner | at least 1.0 V | 1.548 V | ff | extracted core, schematic rest, sequencer as logic | met |
+| sensitivity, rail across 100 kOhm at -12 dBm | at least 1.0 V | 1.510 V | ff | extracted core | met |
+| pce_m15, PCE at -15 dBm | at least 30 % | 62.3 % | ff | extracted core | met |
+| pce_m25, PCE at -25 dBm, stretch | at least 15 % | 48.3 % | tt | extracted core | met |
+| wake_release, reset release | at most 8 us | 6.75 us | ss | extracted core, schematic rest, sequencer as logic | met |
 | wake_held, reset assertions to 10 us | 0 | 0 | all | extracted core, schematic rest, sequencer as logic | met |
 | pg_rise, 3 sigma of 30 samples | at most 1.45 V | 1.371 V | ss | schematic | met |
 | pg_fall, 3 sigma of 30 samples | at least 1.0 V | 1.052 V | ss | schematic | met |
 | pg_hyst, 3 sigma of 30 samples | at least 50 mV | 117.5 mV | ff | schematic | met |
-| clamp, highest rail at 0 dBm | at most 1.95 V | 1.874 V | ss | extracted core, schematic rest, sequencer as logic | met |
+| clamp, highest rail at 0 dBm | at most 1.95 V | 1.883 V | ss | extracted core, schematic rest, sequencer as logic | met |
 | clamp_pm, clamp loop phase margin | at least 45 deg | 78.5 deg | tt | schematic | met |
 | idle, detector, clamp and sequencer at 1.5 V | at most 1.8 uA | 1.283 uA | tt | schematic, sequencer as cells | met |
-| dynamic_range, PCE at least 0.8 of its peak | at least 6 dB | 8.02 dB | ff | model fitted on the extracted core | met |
-| peak_pce, stretch | at least 60 % | 68.3 % | ff | model fitted on the extracted core | met |
-| model_match, model against transistors at -15 dBm | at most 5 % | 0.57 % | ss (tt, ss) | model, extracted core | met |
+| dynamic_range, PCE at least 0.8 of its peak | at least 6 dB | 7.57 dB | ff | model fitted on the extracted core | met |
+| peak_pce, stretch | at least 60 % | 70.6 % | ff | model fitted on the extracted core | met |
+| model_match, model against transistors at -15 dBm | at most 5 % | 0.54 % | ss (tt, ss) | model, extracted core | met |
 | logic_bench, failed checks around the model | 0 | 0 | tt | Icarus, RTL | met |
 | logic_reset, unknown outputs after power-good falls | 0 | 0 | tt | Icarus, cell netlist | met |
 | flow_setup, worst setup slack, 5 % derate | at least 0 ns | 139.92 ns | slow and fast Liberty | OpenROAD flow | met |
@@ -85,9 +85,9 @@ The project adds rows of its own, measured in the same run.
 | Row | Limit | Worst | At | Netlist | Status |
 |-----|-------|-------|----|---------|--------|
 | weak_rf_held, reset assertions after a release, one switch cycle at -14 dBm | 0 | 0 | all | extracted core, schematic rest, sequencer as logic | met |
-| weak_rf_once, reset releases in the same run | at most 1 | 0 | all | extracted core, schematic rest, sequencer as logic | met |
-| oxide, highest voltage across a rectifier oxide at 0 dBm | at most 2.0 V | 3.401 V | ss | extracted core, schematic rest, sequencer as logic | missed, listed |
-| oxide_m10, the same from -10 dBm onset, whole macro | at most 2.0 V | 2.503 V | ss | extracted core, schematic rest, sequencer as logic | out of reach after three attempts, listed |
+| weak_rf_once, reset releases in the same run | at most 1 | 1 | tt | extracted core, schematic rest, sequencer as logic | met |
+| oxide, highest voltage across a rectifier oxide at 0 dBm | at most 2.0 V | 3.084 V | ss | extracted core, schematic rest, sequencer as logic | missed, listed |
+| oxide_m10, the same from -10 dBm onset, whole macro | at most 2.0 V | 2.637 V | ss | extracted core, schematic rest, sequencer as logic | out of reach after three attempts, listed |
 | switch_drop, load switch drop at 18 uA | at most 50 mV | 20.1 mV | ss | schematic | met |
 | switch_leak, load switch off leakage | at most 500 nA | 1.6 nA | ff | schematic | met |
 | idle_release, reset released in the idle bench at 1.5 V | at least 0.8 | 0.874 | ss (ss, ff) | schematic, sequencer as cells | met |
@@ -97,37 +97,42 @@ The project adds rows of its own, measured in the same run.
 | pg_check_margin, check level over the falling threshold, 3 sigma | at least 40 mV | 103.2 mV | ff | schematic | met |
 | pg_check_headroom, rising threshold over the check level, 3 sigma | at least 30 mV | 31.6 mV | ff | schematic | met |
 | pg_check_delay, CHECK to PG low 20 mV under the check level, 3 sigma | at most 400 ns | 346.0 ns | ss | schematic | met |
-| model_rail, the model's highest rail at 0 dBm | at most 1.95 V | 1.843 V | ss | model fitted on the extracted core | met |
+| model_rail, the model's highest rail at 0 dBm | at most 1.95 V | 1.849 V | ss | model fitted on the extracted core | met |
+| dynamic_range_wide, the model's dynamic range beside the 6 dB row | at least 10 dB | 7.57 dB | ff | model fitted on the extracted core | missed, listed with three attempts |
+| gate_below_pin, G2 under the mean of RFN at -25 dBm | at least 0 mV | 6.35 mV | tt | extracted core | met |
 
 The weak-RF rows run one switch cycle from a rail preset under the falling
-threshold at -14 dBm, where power-good now falls during the load check and
-reset is never released. The 40 us record of the whole macro (`make
+threshold at -14 dBm. There reset is released once and held at tt, and at
+ss and ff power-good falls during the load check and reset is not released. The 40 us record of the whole macro (`make
 weak_rf`, the bench records, section 16) gives the release per input power
 and corner; the datasheet, section 5.1, states the power below which reset
 is no longer released.
 
-The drawn core covers 5800.5 um2, against 6.48e3 um2 for the reference
-paper's core. Of the five planted faults four were caught: the cut
+The drawn core covers 7843.9 um2, against 6.48e3 um2 for the reference
+paper's core. At low input its nested rectifier holds the PMOS gates a few
+millivolts under the opposite pin's mean, and from about -20 dBm it lifts
+them above it; against a plain FX bridge of the same bridge devices it is
+ahead below about 1.4 uW delivered at tt and ff and behind above 1.5 uW at
+every corner (`make fx`, listed as low_power_mode). Of the five planted faults four were caught: the cut
 hysteresis feedback of the power-good detector failed pg_hyst_nominal, the
 clamp's sense tap moved to the middle of its resistor string failed the
 model's model_rail (the model's rail at 0 dBm rose to 2.51, 2.59 and
 2.39 V at tt, ss and ff in the fault's reruns), a reset released before the
 switch closes failed
-logic_bench, and a coupling capacitor strapped to the wrong RF pin failed
+logic_bench, and C2's coupling capacitor strapped to the wrong RF pin failed
 LVS in `signoff/rectifier_core.toml`. The nested diodes' n-wells on their
-own RF pins narrow the model's dynamic range but not below 6 dB: its rerun
-gave 7.83 dB at ff, and at tt and ss the model bench stopped on the drift
-check of its -15 dBm transistor point (1.95 % and 66.6 %), which is a crash
-and no catch. It stands in `signoff/pending` as a miss.
+own RF pins narrow the model's dynamic range but not below 6 dB: a hand run
+of the fault gave 7.54, 6.06 and 7.47 dB at tt, ss and ff. It stands in
+`signoff/pending` as a miss.
 
-The eight-core CI run of commit 260b1c1, with the same circuits and
-benches and the same figures on every row, took 1400 s, over the 20 minutes
-aimed at, and its bench runs add up to 7730 s against the 9000 s budget.
-The two-core run of commit d676c2c took 4052 s (user CPU 7902 s), within
-5400 s; its bench runs add up to 9486 s of wall time, which exceeds their
-CPU time there, because the two sign-off runs and the four faults' reruns
-share two cores. The bench records, section 2, list every bench; `ci_time`
-stays in `signoff/pending`.
+The two-core CI run of commit 8631562 (`taskset -c 0,1`) took 3291 s, within
+6000 s, and its bench runs add up to 7058 s of wall time against the
+9000 s budget. One run went over the 600 s aimed at for a run: the
+early-release fault's logic run, 723 s of wall time while it shared the two
+cores with the other faults' model reruns. The eight-core run of commit
+260b1c1, on the core before its low-power rework, took 1400 s against the
+20 minutes aimed at. The bench records, section 2, list every bench;
+`ci_time` stays in `signoff/pending`.
 
 ## 3. Use
 
@@ -141,15 +146,19 @@ make test    # the project's own tests, make layout, then signoff run on
 
 Other targets are `make pce PIN=-15 CORNER=ss` (steady-state PCE at one input
 power and corner), `make wake CORNER=ss`, `make match` (tunes the matching
-network and writes `benches/match.spice`), `make offsets` (the start-offset
-case of the pce bench), `make sequencer` (builds `build/sequencer.spice`
+network and writes `benches/match.spice`; `make match BRIDGE=fx` tunes the
+plain FX bridge's own network into `benches/fx_match.spice`), `make offsets`
+(the start-offset case of the pce bench at -15 dBm tt, -25 dBm ss and
+-20 dBm ff), `make sequencer` (builds `build/sequencer.spice`
 from `rtl/sequencer.sv`), `make layout` (draws the rectifier core into
 `build/layout/rectifier_core.gds` from `layout/rectifier_core.tcl`), `make pex`
 (extracts the drawn core and runs pce on it at -15 dBm and tt), `make model
 CORNER=tt` (fits the real-number model `model/galux_rnm.sv` at one corner
 into `build/model/`, and at tt also rewrites the committed
 `model/galux_tt.params` that the logic bench reads), and the recorded runs of
-`doc/records/`: `make sweep`, `make loads`, `make weak_rf`, `make dropout`,
+`doc/records/`: `make sweep`, `make fx` (the core's schematic against a
+plain FX bridge of the same bridge devices at equal delivered power), `make
+loads`, `make weak_rf`, `make weak_rf_m13`, `make dropout`,
 `make crosscheck` (the wake deck with the co-simulated and the transistor
 sequencer side by side), `make crossings` and `make mismatch`. `make
 plot_wake` runs the wake deck at tt with its nodes written and draws
