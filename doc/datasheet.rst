@@ -352,9 +352,9 @@ reset once at 7.25, 7.50 and 7.25 us at tt, ss and ff and held it, with the
 rail over the second half of the run at 1.356, 1.341 and 1.293 V. At
 -14 dBm the same deck released reset once and held it at tt and ss, with
 VMCU at 1.19 V or more, and at ff the switch cycled nine times with reset
-held (a hand run, the bench records, section 20). The lowest input power at
-which reset is released now lies between -15 and -14 dBm at tt and ss. The
-table above is from the core before the rework.
+held (a hand run, the bench records, section 20). Lower input powers were
+not run on the reworked core. The table above is from the core before the
+rework.
 
 5.2 Drop-out
 ------------
