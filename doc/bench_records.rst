@@ -60,9 +60,14 @@ every bench's runs 7058 s, both less than d676c2c's. Its wake and weak-RF
 runs are shorter because the core makes power-good sooner; the nested-well
 fault's model reruns now run to their end at every corner, where they used
 to stop on the -15 dBm point's drift check. The early-release fault's logic
-run took 723 s of wall time, over the 600 s aimed at for a run, while it
-shared the two cores with the six model reruns of the other two faults; the
-logic bench alone took 123 s in the same run.
+run took 723 s of wall time, over the 600 s aimed at for a run, and the
+clean logic bench 123 s. The eight-core run of commit 3ece14a, which changes
+only documents, records and plot scripts, took 1298 s with its bench runs
+at 6157 s, gave the same figure on every row, and its early-release logic
+run still took 697 s, so the time is the bench's own and not the sharing of
+cores. Before the low-power rework the logic bench took 26 s; it runs the
+same RTL, model code and testbench with the model's new typical
+parameters, and why the model runs slower with them was not traced.
 
 3. Start offsets of the pce bench
 =================================

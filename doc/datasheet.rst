@@ -24,7 +24,8 @@ a section names another run, the figures come from the CI run of ``make
 test`` on commit 8631562 on two cores, which ran ``signoff run`` on
 ``signoff/galux.toml`` and on ``signoff/rectifier_core.toml``. That commit
 holds the core with the low-power mode of its nested rectifier; later
-commits change only documents, records and plot scripts.
+commits change only documents, records and plot scripts, and the eight-core
+CI run of commit 3ece14a gave the same figure on every row.
 
 2. Pins
 =======

@@ -127,12 +127,13 @@ of the fault gave 7.54, 6.06 and 7.47 dB at tt, ss and ff. It stands in
 
 The two-core CI run of commit 8631562 (`taskset -c 0,1`) took 3291 s, within
 6000 s, and its bench runs add up to 7058 s of wall time against the
-9000 s budget. One run went over the 600 s aimed at for a run: the
-early-release fault's logic run, 723 s of wall time while it shared the two
-cores with the other faults' model reruns. The eight-core run of commit
-260b1c1, on the core before its low-power rework, took 1400 s against the
-20 minutes aimed at. The bench records, section 2, list every bench;
-`ci_time` stays in `signoff/pending`.
+9000 s budget. The eight-core run of commit 3ece14a, with the same circuits
+and benches and the same figure on every row, took 1298 s, over the 20
+minutes aimed at, with its bench runs at 6157 s. In both, one run went over
+the 600 s aimed at for a run: the early-release fault's logic run (697 s on
+eight cores, 723 s on two); the clean logic bench took 120 s, against 26 s
+before the low-power rework. The bench records, section 2, list every
+bench; `ci_time` stays in `signoff/pending`.
 
 ## 3. Use
 
