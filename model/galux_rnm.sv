@@ -147,32 +147,63 @@ module galux_rnm #(
     // -------------------------------------------------------------------------
     // Source EMF Es through Zs = Rsrc + 2(Rcoil + jwL) into Cshunt parallel
     // with the rectifier's admittance G + jwCin, where G = 2P/A^2. The pin
-    // amplitude is A = Es/|1 + Zs*Yp|, solved by damped iteration.
-    function automatic real pin_amplitude(input real dbm, input real if_of_a_v, input bit steady,
-                                          input real rload, input real a_start);
-        real es, w, zs_re, zs_im, a, a_new, current, g, y_im, d_re, d_im, v;
-        es    = $sqrt(8.0 * rsource * 1e-3 * 10.0 ** (dbm / 10.0));
+    // amplitude is the A that gives back A = Es/|1 + Zs*Yp|.
+    function automatic real network_amplitude(input real a, input real es, input real if_of_a_v,
+                                              input bit steady, input real rload);
+        real w, zs_re, zs_im, current, g, y_im, d_re, d_im, v;
         w     = 2.0 * PI * f0;
         zs_re = rsource + 2.0 * w * lmatch / q_coil;
         zs_im = 2.0 * w * lmatch;
-        a     = (a_start > 0.0) ? a_start : 0.5 * es;
-        for (int iteration = 0; iteration < 400; iteration++) begin
-            if (steady) begin
-                v       = steady_rail(a, rload);
-                current = v / rload + leak;
-                if (v <= 0.0) current = 0.0;
-            end else begin
-                current = forward_current(a, if_of_a_v);
-            end
-            knot_at(a);
-            g     = 2.0 * kappa * current / a;
-            y_im  = w * (cin + cshunt);
-            d_re  = 1.0 + zs_re * g - zs_im * y_im;
-            d_im  = zs_im * g + zs_re * y_im;
-            a_new = es / $sqrt(d_re * d_re + d_im * d_im);
-            if ((a_new - a) < 1e-7 && (a - a_new) < 1e-7) return a_new;
-            a = 0.7 * a + 0.3 * a_new;
+        if (steady) begin
+            v       = steady_rail(a, rload);
+            current = v / rload + leak;
+            if (v <= 0.0) current = 0.0;
+        end else begin
+            current = forward_current(a, if_of_a_v);
         end
+        knot_at(a);
+        g    = 2.0 * kappa * current / a;
+        y_im = w * (cin + cshunt);
+        d_re = 1.0 + zs_re * g - zs_im * y_im;
+        d_im = zs_im * g + zs_re * y_im;
+        return es / $sqrt(d_re * d_re + d_im * d_im);
+    endfunction
+
+    // Secant steps on Es/|1 + Zs*Yp| - A from the last amplitude, which
+    // settle within a few steps almost everywhere. Where they leave the
+    // positive amplitudes or have not settled after 20 steps, the root is
+    // bracketed and bisected instead.
+    function automatic real pin_amplitude(input real dbm, input real if_of_a_v, input bit steady,
+                                          input real rload, input real a_start);
+        real es, a, a_last, h, h_last, a_next, low, high;
+        es     = $sqrt(8.0 * rsource * 1e-3 * 10.0 ** (dbm / 10.0));
+        a_last = (a_start > 0.0) ? a_start : 0.5 * es;
+        h_last = network_amplitude(a_last, es, if_of_a_v, steady, rload) - a_last;
+        if (h_last < 1e-7 && -h_last < 1e-7) return a_last + h_last;
+        a = a_last + 0.3 * h_last;
+        for (int iteration = 0; iteration < 20 && a > 0.0; iteration++) begin
+            h = network_amplitude(a, es, if_of_a_v, steady, rload) - a;
+            if (h < 1e-7 && -h < 1e-7) return a + h;
+            if (h == h_last) break;
+            a_next = a - h * (a - a_last) / (h - h_last);
+            a_last = a;
+            h_last = h;
+            a      = a_next;
+        end
+
+        // The network gives back more than A at A -> 0 and less at a large A
+        low  = 1e-9 * es;
+        high = es;
+        for (int iteration = 0; iteration < 60 && network_amplitude(high, es, if_of_a_v, steady, rload) > high;
+             iteration++)
+            high = 2.0 * high;
+        while (high - low > 1e-7) begin
+            a = 0.5 * (low + high);
+            if (network_amplitude(a, es, if_of_a_v, steady, rload) > a) low = a;
+            else                                                     high = a;
+        end
+        a = 0.5 * (low + high);
+        knot_at(a);
         return a;
     endfunction
 
