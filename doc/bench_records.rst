@@ -27,19 +27,19 @@ cores share the machine. The figures of 89934b0 below count each fault's
 reruns once, as the later reader does; that run's own log printed 9482 s,
 with each fault's whole rerun counted beside its runs.
 
-==================================================  =====  ======  ===========  ===========  ===========  ===========
-Bench                                               Runs   Budget  89934b0, 8   d676c2c, 2   260b1c1, 8   8631562, 2
-==================================================  =====  ======  ===========  ===========  ===========  ===========
-wake                                                3      1200    1265         1521         1180         899
-weak-RF row                                         3      1200    1245         1211         1139         715
-clamp                                               3      750     837          838          767          452
-pce, galux and the core's own configuration         10     2000    1088         1104         1146         653
-pgood, nominal and 30 samples a corner              93     1400    823          815          732          456
-model and its two faults' reruns                    9      1500    2334         3232         2129         2547
-early, idle, switch, clampac, logic, flow, faults   19     950     777          765          637          1336
-total                                               140    9000    8369         9486         7730         7058
-whole run                                                          1566         4052         1400         3291
-==================================================  =====  ======  ===========  ===========  ===========  ===========
+==================================================  =====  ======  ===========  ===========  ===========  ===========  ===========
+Bench                                               Runs   Budget  89934b0, 8   d676c2c, 2   260b1c1, 8   8631562, 2   ce3f6bb, 8
+==================================================  =====  ======  ===========  ===========  ===========  ===========  ===========
+wake                                                3      1200    1265         1521         1180         899          733
+weak-RF row                                         3      1200    1245         1211         1139         715          675
+clamp                                               3      750     837          838          767          452          466
+pce, galux and the core's own configuration         10     2000    1088         1104         1146         653          653
+pgood, nominal and 30 samples a corner              93     1400    823          815          732          456          455
+model and its two faults' reruns                    9      1500    2334         3232         2129         2547         1504
+early, idle, switch, clampac, logic, flow, faults   19     950     777          765          637          1336         410
+total                                               140    9000    8369         9486         7730         7058         4896
+whole run                                                          1566         4052         1400         3291         902
+==================================================  =====  ======  ===========  ===========  ===========  ===========  ===========
 
 All figures are seconds. On eight cores the spec runs took 1034 s in
 89934b0 and 899 s in 260b1c1, where the weak-RF runs start at once, and the
@@ -65,9 +65,14 @@ clean logic bench 123 s. The eight-core run of commit 3ece14a, which changes
 only documents, records and plot scripts, took 1298 s with its bench runs
 at 6157 s, gave the same figure on every row, and its early-release logic
 run still took 697 s, so the time is the bench's own and not the sharing of
-cores. Before the low-power rework the logic bench took 26 s; it runs the
-same RTL, model code and testbench with the model's new typical
-parameters, and why the model runs slower with them was not traced.
+cores. Before the low-power rework the logic bench took 26 s. The model's
+iteration for the pin amplitude did not settle at a fifth of its steps with
+the new typical parameters (the design failures, section 6.7); commit
+ce3f6bb solves it by secant steps with a bisection fallback. Its eight-core
+CI run took 902 s, inside the 20 minutes aimed at, with the bench runs at
+4896 s, the longest run 247 s (wake at ff), the logic bench 13 s and the
+early-release fault's logic run 9 s, and it gave the same figure on every
+row as the run of 3ece14a.
 
 3. Start offsets of the pce bench
 =================================

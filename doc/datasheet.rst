@@ -23,9 +23,10 @@ early and idle decks it is the same netlist as kit transistor cells. Unless
 a section names another run, the figures come from the CI run of ``make
 test`` on commit 8631562 on two cores, which ran ``signoff run`` on
 ``signoff/galux.toml`` and on ``signoff/rectifier_core.toml``. That commit
-holds the core with the low-power mode of its nested rectifier; later
-commits change only documents, records and plot scripts, and the eight-core
-CI run of commit 3ece14a gave the same figure on every row.
+holds the core with the low-power mode of its nested rectifier. Later
+commits change documents, records and plot scripts, and the model's solver
+for the pin amplitude (commit ce3f6bb); the eight-core CI runs of commits
+3ece14a and ce3f6bb gave the same figure on every row.
 
 2. Pins
 =======

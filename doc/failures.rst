@@ -585,3 +585,15 @@ would have left fewer than five points between 20 and 250 uA, and the fit
 would have refused it, a crash in place of a figure. The sweep now runs to
 3.0 V.
 
+6.7 Pin amplitude that circled
+------------------------------
+
+With the parameters of the reworked core, the model's damped iteration for
+the pin amplitude (0.7 of the old value and 0.3 of the network's answer)
+took 19 steps on average in the logic bench, a fifth of its calls did not
+settle within 40 steps, and 2713 of its 97626 calls ran into the 400-step
+limit. The bench took 73 s against 15 s with the parameters before the
+rework, and in CI the early-release fault's bench about 700 s. The amplitude is now found by
+secant steps from the last value, with a bisection of the bracketed root
+where they fail, and the same bench takes 7 s with the same printed figures.
+

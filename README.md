@@ -40,9 +40,11 @@ pulling the rail below the falling threshold of power-good.
 
 ## 2. Results
 
-The table below gives every row of the specification as the CI run of
-`make test` on commit 8631562 measured it on two cores (a fresh clone with
-`shared` beside it, `CI=true taskset -c 0,1 bash .ci/run`). The rectifier
+The table below gives every row of the specification as the CI runs of
+`make test` on commits 8631562 (two cores) and ce3f6bb (eight cores)
+measured it, with the same figure on every row (each a fresh clone with
+`shared` beside it and `CI=true bash .ci/run`, under `taskset -c 0,1` for
+the two-core run). The rectifier
 core is drawn, and every bench that holds it (pce, wake, weak-RF, clamp,
 model) simulates its extraction; the other blocks are their schematics. In
 the whole-macro decks the sequencer is its gate netlist co-simulated as
@@ -125,15 +127,15 @@ own RF pins narrow the model's dynamic range but not below 6 dB: a hand run
 of the fault gave 7.54, 6.06 and 7.47 dB at tt, ss and ff. It stands in
 `signoff/pending` as a miss.
 
-The two-core CI run of commit 8631562 (`taskset -c 0,1`) took 3291 s, within
-6000 s, and its bench runs add up to 7058 s of wall time against the
-9000 s budget. The eight-core run of commit 3ece14a, with the same circuits
-and benches and the same figure on every row, took 1298 s, over the 20
-minutes aimed at, with its bench runs at 6157 s. In both, one run went over
-the 600 s aimed at for a run: the early-release fault's logic run (697 s on
-eight cores, 723 s on two); the clean logic bench took 120 s, against 26 s
-before the low-power rework. The bench records, section 2, list every
-bench; `ci_time` stays in `signoff/pending`.
+The eight-core CI run of commit ce3f6bb, the last that changes code, took
+902 s, inside the 20 minutes aimed at. Its bench runs add up to 4896 s
+against the 9000 s budget, the longest run is the wake deck at ff
+(247 s), and it gave the same figure on every row as the runs of commits
+8631562 and 3ece14a. The two-core run of commit 8631562 (`taskset -c 0,1`)
+took 3291 s, within 6000 s, with its bench runs at 7058 s of wall time;
+there the model's pin-amplitude iteration, since replaced (the design
+failures, section 6.7), still made the early-release fault's logic run take
+723 s. The bench records, section 2, list every bench.
 
 ## 3. Use
 
