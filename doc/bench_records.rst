@@ -72,7 +72,7 @@ ce3f6bb solves it by secant steps with a bisection fallback. Its eight-core
 CI run took 902 s, inside the 20 minutes aimed at, with the bench runs at
 4896 s, the longest run 247 s (wake at ff), the logic bench 13 s and the
 early-release fault's logic run 9 s, and it gave the same figure on every
-row as the run of 3ece14a.
+row as the run of 3ece14a. Its two-core run (``taskset -c 0,1``) took 2711 s, with the bench runs at 6492 s and the longest run, galux/faults/nested_well/run/model/tt, at 428 s.
 
 3. Start offsets of the pce bench
 =================================

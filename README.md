@@ -135,7 +135,7 @@ against the 9000 s budget, the longest run is the wake deck at ff
 took 3291 s, within 6000 s, with its bench runs at 7058 s of wall time;
 there the model's pin-amplitude iteration, since replaced (the design
 failures, section 6.7), still made the early-release fault's logic run take
-723 s. The bench records, section 2, list every bench.
+723 s. The two-core run of commit ce3f6bb (`taskset -c 0,1`) took 2711 s, with its bench runs at 6492 s and its longest run, galux/faults/nested_well/run/model/tt, at 428 s. The bench records, section 2, list every bench.
 
 ## 3. Use
 
