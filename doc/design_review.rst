@@ -327,8 +327,9 @@ so.
      - The CI log's bench times and total: 7730 s on eight cores (commit
        260b1c1, 1400 s whole, over the 20 minutes aimed at) and 9486 s of
        wall time on two (commit d676c2c, 4052 s whole); ``make crosscheck``
-       (the bench records, sections 2 and 18). The eight-core time stays
-       listed as ci_time.
+       (the bench records, sections 2 and 18). Commit ce3f6bb took 902 s
+       on eight cores and 2711 s on two, with its bench runs at 4896 and
+       6492 s and no run over 600 s, so ci_time left the pending list.
    * - DR-25
      - At -14 dBm RST_N was released and asserted again five to six times
        in 40 us.
