@@ -9,7 +9,15 @@ CORNER  ?= tt
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1;next} c&&/^name/{gsub(/[" ]/,"",$$0);split($$0,a,"=");print a[2];c=0}' $(LIMITS))
 PYTHON  ?= python3
 BRIDGE  ?= core
+STAGES  ?= 1
 export TMPDIR ?= /tmp
+
+# STAGES=2 picks the two-stage mode's decks, network and records in typ, pce,
+# wake, sweep and match; the configuration holds both modes' rows.
+ifeq ($(filter $(STAGES),1 2),)
+  $(error STAGES takes 1 or 2, not '$(STAGES)')
+endif
+MODE := $(if $(filter 2,$(STAGES)),_2s,)
 
 # Arguments of make pce
 ifneq ($(filter pce,$(MAKECMDGOALS)),)
@@ -21,7 +29,7 @@ ifneq ($(filter pce,$(MAKECMDGOALS)),)
   endif
 endif
 
-.PHONY: typ pce wake match fx sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf weak_rf_m13 dropout crosscheck plot_wake layout pex model clean
+.PHONY: typ pce wake match fx oxide_0dbm sequencer test test-measure test-rtl offsets crossings mismatch sweep loads weak_rf weak_rf_m13 dropout crosscheck plot_wake layout pex model clean
 
 # ------------------------------------------------------------------------------
 # Sequencer cell netlist
@@ -51,16 +59,18 @@ build/sequencer.vvp: build/sequencer_synth.v
 # Benches
 # ------------------------------------------------------------------------------
 typ: build/sequencer.vvp
-	signoff sim $(CONFIG) wake --corner tt
+	signoff sim $(CONFIG) wake$(MODE) --corner tt
 
 wake: build/sequencer.vvp
-	signoff sim $(CONFIG) wake --corner $(CORNER)
+	signoff sim $(CONFIG) wake$(MODE) --corner $(CORNER)
 
 pce:
-	signoff sim $(CONFIG) pce --corner $(CORNER) --at pin_dbm=$(PIN)
+	signoff sim $(CONFIG) pce$(MODE) --corner $(CORNER) --at pin_dbm=$(PIN)
 
+# The two-stage core's network is tuned into its own file, never over the
+# single core's
 match:
-	$(PYTHON) scripts/match.py --bridge $(BRIDGE)
+	$(PYTHON) scripts/match.py --bridge $(if $(MODE),2s,$(BRIDGE))
 
 offsets:
 	bash scripts/pce_offsets.sh
@@ -79,7 +89,8 @@ fx:
 # run of crosscheck about as long.
 RECORD_JOBS ?= 4
 
-weak_rf weak_rf_m13 dropout crosscheck: build/sequencer.spice build/sequencer.vvp
+# oxide_0dbm runs the clamp deck of both modes.
+weak_rf weak_rf_m13 dropout crosscheck oxide_0dbm: build/sequencer.spice build/sequencer.vvp
 	$(need_core)
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
 
@@ -95,12 +106,21 @@ MODEL_PARAMS := $(foreach corner,$(CORNERS),build/model/galux_$(corner).params)
 build/model/galux_%.params:
 	$(MAKE) --no-print-directory model CORNER=$*
 
+# With STAGES=2 the sweep records the two-stage core, and the plot holds both
+# modes.
+ifeq ($(MODE),)
 sweep: $(MODEL_PARAMS)
 loads:
 sweep loads:
 	$(need_core)
 	$(PYTHON) scripts/records.py $@ doc/records/$@.rst -j $(RECORD_JOBS)
 	$(PYTHON) scripts/plot_pce.py $@ doc/plots/pce_$(if $(filter loads,$@),load,sweep).png
+else
+sweep:
+	$(need_core)
+	$(PYTHON) scripts/records.py sweep_2s doc/records/sweep_2s.rst -j $(RECORD_JOBS)
+	$(PYTHON) scripts/plot_pce.py sweep doc/plots/pce_sweep.png
+endif
 
 # ------------------------------------------------------------------------------
 # Real-number model
@@ -135,16 +155,20 @@ test-rtl:
 	  rtl/sequencer.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	vvp -n build/sequencer_tb.vvp
 
-# The core is drawn first: both configurations read its GDS. The core's own
-# run checks DRC and LVS, which the models configuration does not run. It runs
-# beside the macro's, whose wake runs are the longest, and its log follows.
+# Both cores are drawn first: every configuration reads their GDS. Each
+# core's own run checks DRC and LVS, which the models configuration does not
+# run. They run beside the macro's, whose wake runs are the longest, and their
+# logs follow.
 test: build/sequencer.spice build/sequencer.vvp
 	$(MAKE) --no-print-directory test-measure test-rtl layout
 	@status=0; \
 	  signoff run signoff/rectifier_core.toml > build/rectifier_core.log 2>&1 & core=$$!; \
+	  signoff run signoff/rectifier_core_2s.toml > build/rectifier_core_2s.log 2>&1 & core_2s=$$!; \
 	  signoff run $(CONFIG) || status=1; \
 	  wait $$core || status=1; \
+	  wait $$core_2s || status=1; \
 	  echo "signoff run signoff/rectifier_core.toml:"; cat build/rectifier_core.log; \
+	  echo "signoff run signoff/rectifier_core_2s.toml:"; cat build/rectifier_core_2s.log; \
 	  echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
@@ -152,14 +176,19 @@ test: build/sequencer.spice build/sequencer.vvp
 # ------------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/rectifier_core
+CORE_2S := build/layout/rectifier_core_2s
 PEX_RUN := build/pex/pce_tt_m15
 
 # A recipe that simulates the core's extraction stops here without the drawing
-need_core = $(if $(wildcard $(CORE).gds),,$(error make $@: no drawn core in $(CORE).gds, run make layout first))
+need_core = $(foreach drawn,$(CORE)$(MODE).gds $(if $(filter oxide_0dbm,$@),$(CORE)_2s.gds),\
+  $(if $(wildcard $(drawn)),,$(error make $@: no drawn core in $(drawn), run make layout first)))
 
+# The two-stage core keeps its .mag files in a folder of its own.
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier_core.tcl </dev/null
 	@test -s $(CORE).gds && test -s $(CORE).mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier_core_2s.tcl </dev/null
+	@test -s $(CORE_2S).gds && test -s $(CORE_2S)/rectifier_core_2s.mag
 
 # signoff sim judges the core's -12 dBm row at -15 dBm as well and exits 1 on
 # that miss, so the run counts as done once it prints its efficiency.

@@ -3,8 +3,11 @@
 * ==============================================================================
 * Control lines for the whole-macro decks, which save RFP, RFN, VDD and the
 * core's gate nodes under xdut.xrect. Prints oxide_max_v, the highest stress
-* of any pair over the whole run.
+* of any pair over the whole run, and d7_forward_v, the highest forward bias
+* of D7's and D8's drains (G2 and G4) against their n-well on VDD.
 
+let oxide_max_v = 0
+let d7_forward_v = -1e3
 let g1 = v(xdut.xrect.g1)
 let g2 = v(xdut.xrect.g2)
 let g3 = v(xdut.xrect.g3)
@@ -14,14 +17,8 @@ let g6 = v(xdut.xrect.g6)
 let rp = v(rfp)
 let rn = v(rfn)
 let vr = v(vdd)
+let vlo = 0
 .include $ROOT/benches/oxide_pairs.spice
-let oxide_max_v = 0
-let pair = 0
-while pair < ox_count
-  let stress = vecmax(ox_$&pair)
-  if stress > oxide_max_v
-    let oxide_max_v = stress
-  end
-  let pair = pair + 1
-end
+.include $ROOT/benches/oxide_run.spice
 echo "oxide_max_v = $&oxide_max_v"
+echo "d7_forward_v = $&d7_forward_v"

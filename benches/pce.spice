@@ -11,4 +11,5 @@ GALUX rectifier core efficiency at 433 MHz into 100 kOhm
 Xcore    RFP RFN VDD 0 rectifier_core
 
 .include $ROOT/benches/pce_body.spice
+.include $ROOT/benches/pce_gates.spice
 .end

@@ -2,7 +2,9 @@
 * pce_body.spice              Efficiency bench body, drive to report
 * ==============================================================================
 * The including deck reads its matching network and places its bridge as
-* Xcore between RFP, RFN and VDD, with gate nodes G1 to G6.
+* Xcore between RFP, RFN and VDD. After this body it reads the part of its
+* bridge (benches/pce_gates.spice or pce_gates_2s.spice), which sets the start
+* values of the bridge's nodes and prints their figures.
 
 * ------------------------------------------------------------------------------
 * Drive and load
@@ -65,13 +67,7 @@ Vprobe_n pin_n  RFN    0
 Cload    VDD 0 {cload}
 Rload    VDD 0 {rload}
 
-.ic v(VDD)={vdd_start}
-+   v(xcore.g1)={gn_start} v(xcore.g3)={gn_start}
-+   v(xcore.g2)={gp_start} v(xcore.g4)={gp_start}
-+   v(xcore.g5)={gw_start} v(xcore.g6)={gw_start}
-
 .save v(RFP) v(RFN) v(VDD) i(Vprobe_p) i(Vprobe_n) l.xdrive.lcoil_p#branch l.xdrive.lcoil_n#branch
-+   v(xcore.g1) v(xcore.g2) v(xcore.g3) v(xcore.g4) v(xcore.g5) v(xcore.g6)
 .options method=trap
 
 * ------------------------------------------------------------------------------
@@ -87,23 +83,6 @@ tran $&step_max $&tstop $&tsave $&step_max
 let tc   = tsettle
 let td   = tstop
 let tmid = 0.5*(tc + td)
-let node_n = 0.5*(v(xcore.g1) + v(xcore.g3))
-let node_p = 0.5*(v(xcore.g2) + v(xcore.g4))
-let node_w = 0.5*(v(xcore.g5) + v(xcore.g6))
-meas tran gn_early avg node_n from=$&tc to=$&tmid
-meas tran gn_late  avg node_n from=$&tmid to=$&td
-meas tran gp_early avg node_p from=$&tc to=$&tmid
-meas tran gp_late  avg node_p from=$&tmid to=$&td
-meas tran gw_early avg node_w from=$&tc to=$&tmid
-meas tran gw_late  avg node_w from=$&tmid to=$&td
-let gn_mean = 0.5*(gn_early + gn_late)
-let gp_mean = 0.5*(gp_early + gp_late)
-let gw_mean = 0.5*(gw_early + gw_late)
-let move_gn = 2e3*(gn_late - gn_early)
-let move_gp = 2e3*(gp_late - gp_early)
-let move_gw = 2e3*(gw_late - gw_early)
-echo "gate means: gn $&gn_mean gp $&gp_mean gw $&gw_mean V, moved $&move_gn $&move_gp $&move_gw mV over the window"
-
 * ------------------------------------------------------------------------------
 * Figures over the window
 * ------------------------------------------------------------------------------
@@ -140,43 +119,6 @@ let v_sq     = vc*vc + vs*vs
 let cin_ff   = 1e15*(ic*vs - is*vc)/v_sq/(2*pi*f0)
 let rin_kohm = 1e-3*v_sq/(ic*vc + is*vs)
 
-* PMOS gate level, the dual-mode state
-* The pins' common mode is set by the bridge, not by the source, so each PMOS
-* gate is read against the mean of the pin that drives it. A positive figure
-* is the low-power mode, the gate held under that mean.
-meas tran g2_v avg node_p from=$&tc to=$&td
-meas tran rfp_mean avg v(RFP) from=$&tc to=$&td
-meas tran rfn_mean avg v(RFN) from=$&tc to=$&td
-meas tran g2_mean avg v(xcore.g2) from=$&tc to=$&td
-meas tran g4_mean avg v(xcore.g4) from=$&tc to=$&td
-let g2_below_mv = 1e3*(rfn_mean - g2_mean)
-let g4_below_mv = 1e3*(rfp_mean - g4_mean)
-
-* ------------------------------------------------------------------------------
-* Oxide stress over the window
-* ------------------------------------------------------------------------------
-* Gate against source, drain and body of M1 to M6, and the gates of D1 to D8.
-* Every diode gate sits on a node listed here (G1 to G6 or VSS).
-let g1 = v(xcore.g1)
-let g2 = v(xcore.g2)
-let g3 = v(xcore.g3)
-let g4 = v(xcore.g4)
-let g5 = v(xcore.g5)
-let g6 = v(xcore.g6)
-let rp = v(RFP)
-let rn = v(RFN)
-let vr = v(VDD)
-.include $ROOT/benches/oxide_pairs.spice
-let oxide_max_v = 0
-let pair = 0
-while pair < ox_count
-  meas tran ox_peak max ox_$&pair from=$&tc to=$&td
-  if ox_peak > oxide_max_v
-    let oxide_max_v = ox_peak
-  end
-  let pair = pair + 1
-end
-
 * ------------------------------------------------------------------------------
 * Report
 * ------------------------------------------------------------------------------
@@ -185,11 +127,7 @@ echo "pin_uw = $&pin_uw"
 echo "match_loss_uw = $&match_loss_uw"
 echo "cin_ff = $&cin_ff"
 echo "rin_kohm = $&rin_kohm"
-echo "g2_v = $&g2_v"
-echo "g2_below_mv = $&g2_below_mv"
-echo "g4_below_mv = $&g4_below_mv"
 echo "drift_pct = $&drift_pct"
-echo "oxide_max_v = $&oxide_max_v"
 if pins_w < 1e-9
   echo "Error: no RF power reaches the pins"
 else

@@ -12,4 +12,5 @@ GALUX plain FX bridge efficiency at 433 MHz into 100 kOhm
 Xcore    RFP RFN VDD 0 fx_bridge
 
 .include $ROOT/benches/pce_body.spice
+.include $ROOT/benches/pce_gates.spice
 .end

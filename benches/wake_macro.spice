@@ -1,51 +1,18 @@
 * ==============================================================================
-* wake_macro.spice            Whole macro from RF onset, shared deck body
+* wake_macro.spice            Whole macro from RF onset, single-stage core
 * ==============================================================================
 * Included by wake.spice (sequencer as co-simulated logic) and by
 * wake_cells.spice (sequencer as kit cells), each after its sequencer.
 
-.param pin_dbm  = -10
-.param c_store  = 47p
-.param c_mcu    = 9.4p
-.param r_mcu    = 100k
-.param t_clock  = 250n
-
 .include $ROOT/cells/galux.spice
 .include $ROOT/benches/match.spice
-.include $ROOT/benches/rf_drive.spice
-
-* ------------------------------------------------------------------------------
-* RF source and matching network
-* ------------------------------------------------------------------------------
-Xdrive rfp rfn rf_drive
-
-* ------------------------------------------------------------------------------
-* Macro, storage and MCU load
-* ------------------------------------------------------------------------------
 Xdut rfp rfn vdd 0 vmcu clk pd rst_n pgood galux
-Cstore vdd  0 {c_store}
-Cmcu   vmcu 0 {c_mcu}
-Rmcu   vmcu 0 {r_mcu}
 
-* ------------------------------------------------------------------------------
-* Always-on domain drivers
-* ------------------------------------------------------------------------------
-* The MCU's always-on domain sits on the rail, so its clock and PD drivers
-* are kit buffers on VDD and swing only as far as the rail has risen.
-Vclock clk_src 0 pulse(0 1.8 0 2n 2n {t_clock/2-2n} {t_clock})
-Rclock clk_src clk_in 1k
-Xclock clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
-Rpd    pd_in 0 1k
-Xpd    pd_in  0 0 vdd vdd pd  sky130_fd_sc_hd__buf_1
-
-.save v(vdd) v(vmcu) v(rst_n) v(pgood) v(rfp) v(rfn)
 .save v(xdut.xrect.g1) v(xdut.xrect.g2) v(xdut.xrect.g3)
 .save v(xdut.xrect.g4) v(xdut.xrect.g5) v(xdut.xrect.g6)
-.options method=gear
+
+.include $ROOT/benches/wake_body.spice
 
 .control
-tran 40p 10u 0 40p uic
-
-.include $ROOT/benches/wake_measure.spice
 .include $ROOT/benches/oxide_macro.spice
 .endc

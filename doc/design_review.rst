@@ -472,3 +472,97 @@ schematics of commit 63762f9. The table names the run that covers each.
        the datasheet's limits of use.
      - ``make sweep``; the clamp bench in CI.
 
+
+7. Findings of the review of the two-stage mode
+===============================================
+
+A reading of the plan for the two-stage nested mode at commit 031589d, by
+calculation only, found DR-39 to DR-45, and the review of that commit's wake
+records found DR-46. The table names the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-39
+     - The mode as a variable of the sign-off configuration would run every
+       row in both modes, judging the mode's rows on the single core and the
+       specification's rows on the two-stage one.
+     - blocks rows, budget
+     - No variable. The mode's rows read decks of their own (pce_2s,
+       wake_2s, feed_2s) that include cells/galux_2s.spice or
+       cells/rectifier_core_2s.spice and benches/match_2s.spice.
+       rectifier_core_2s is a cell with its own layout key, and ``STAGES=2``
+       only picks those decks in ``make typ``, ``pce``, ``wake``, ``sweep``
+       and ``match``.
+     - The CI log lists pce_2s, wake_2s and feed_2s beside the single-stage
+       benches, each once a corner.
+   * - DR-40
+     - The mode's runs could exceed their share of the bench time and the
+       600 s a run on two cores.
+     - budget
+     - One pce_2s and one wake_2s run were timed at tt on the schematic
+       before drawing. Sensitivity and PCE are read from the same -16 dBm
+       runs, and the analog configuration runs its one row once, at tt.
+     - The CI log's bench total and longest run; the two-core run in the
+       README.
+   * - DR-41
+     - 1.0 V across 100 kOhm at -16 dBm at ff needs about 60 % in each
+       stage at about 0.5 V and 10 uA.
+     - blocks a row
+     - Each stage is sized for that point (PMOS at 0.4 um against the ff
+       reverse leakage, narrower D1 and D7), and the schematic's ff run
+       behind the mode's own network gated the drawing.
+     - Row sensitivity_2s at tt, ss and ff on the extraction; the design
+       failures, section 1.14, for the schematic attempts.
+   * - DR-42
+     - Without its own network the first check reads a false figure, and a
+       match target writing benches/match.spice would detune the single
+       core.
+     - false result, blocks rows
+     - The mode's network is benches/match_2s.spice, read only by its decks,
+       written by ``make match STAGES=2`` (scripts/match.py --bridge 2s),
+       tuned on the schematic and again on the extraction.
+     - The single-stage rows in the same CI run; the network file's header.
+   * - DR-43
+     - A wake row holds one figure, and an analog configuration's row needs
+       a name, corner and reason.
+     - minor
+     - wake_2s_release and wake_2s_held are two rows, and
+       signoff/rectifier_core_2s.toml holds sensitivity_2s at tt with its
+       reason.
+     - ``signoff validate`` on both configurations.
+   * - DR-44
+     - Neither the schematic nor the capacitance extraction carries the well
+       diodes, so a forward-biased junction would not show.
+     - minor
+     - The wake_2s deck prints the lowest reverse bias of the upper stage's
+       p-well to deep n-well and deep n-well to substrate junctions
+       (wells_min_v) and of the lower stage's n-wells (lower_nwell_v). The
+       0 dBm record prints the highest forward bias of the D7 and D8 drains
+       in both modes.
+     - Row wells_2s; ``make oxide_0dbm``.
+   * - DR-45
+     - Feed capacitors of 72 fF into 0.10 to 0.14 pF a pin would pass only
+       0.34 to 0.42 of the pin swing, leaving the lower stage most of the
+       rail and the stress.
+     - hidden oxide and sensitivity loss
+     - 20 by 20 um feed capacitors, and the upper stage's gate couplings
+       taken from RFP and RFN themselves, so the feed capacitors carry only
+       the upper bridge's own load.
+     - Row feed_2s at ff, the low MIM corner (small-signal share on the
+       extraction); pce_2s prints the share under drive (feed_share); row
+       oxide_2s at every corner.
+   * - DR-46
+     - The release at -10 dBm comes 0.75 us inside 8 us at ss, so a clock
+       about 13 % slow misses the wake row.
+     - margin
+     - None to the circuit, since the clock is 4 MHz. The datasheet states
+       the release as power-good plus 18 to 19 clock periods and the
+       lowest clock at which the wake row holds at ss.
+     - The datasheet, section 5, from wake runs at ss with slower clocks.

@@ -193,6 +193,57 @@ although it does. The other starts read ``{vdd_est + start_shift}`` and the
 old G5 start read ``{start_shift}``. signoff took the same start written
 ``{start_shift + min(vdd_est, 0.25)}``, which is what the deck now holds.
 
+1.14 Two-stage core at -16 dBm and ff
+------------------------------------
+
+The first two-stage schematic reused the single core's stage twice, with 15
+by 15 um feed capacitors, behind its own network tuned on that schematic
+(168 nH, 308 fF, 0.66 of the available power at the pins). At -16 dBm it
+gave 1.073, 1.038 and 0.994 V at tt, ss and ff. The attempts below were pce_2s
+runs on schematic variants (signoff sim --schematic) at -16 dBm, all behind
+that network.
+
+- Gate couplings of the upper stage from its own pins RFPU and RFNU: the
+  feed capacitors then carry the 0.17 pF of C1U, C2U and C5U, the share fell
+  to 0.82 to 0.84, and the rail to 1.021, 0.970 and 0.945 V. The couplings
+  now take RFP and RFN themselves.
+- Wider or narrower bridges (14/12 and 7/6 um), a longer M5, a 2x weaker
+  RG2, an 11 um C2 or a 5 um D5 moved the ff rail by at most 0.006 V.
+- PMOS at 0.5 um raised ff to 1.034 V but dropped ss to 0.894 V; at 0.4 um
+  and 9 um wide it gave 1.073, 1.002 and 1.019 V.
+- D1 at 0.5 um (from 2 um) keeps each NMOS gate nearer its stage's top,
+  D7 at 6 um lifts G2 later, and 20 by 20 um feed capacitors raise the share
+  to 0.96: 1.086, 1.027 and 1.029 V, the design that was drawn.
+
+On the extraction, behind the network retuned on it (171 nH, 248 fF), the
+rail reads 1.069, 1.004 and 1.004 V, so ss and ff clear the 1.0 V row by 4 mV.
+
+1.15 Well junctions at RF onset
+-------------------------------
+
+From 0 V at RF onset the lower stage charges VM faster than the upper stage
+carries the charge on into the 47 pF store, so VM runs up to 55 mV above VDD
+within the first 10 ns and stays above it for about 0.1 us, forward-biasing
+the upper stage's p-well to deep n-well junction (wake_2s, extracted core:
+-54, -56 and -49 mV at tt, ss and ff). After that VDD leads. The attempts were
+made on the wake_2s deck cut to 0.4 us at tt, ss and ff on the schematic.
+
+- A 10 by 10 um MIM from VM to VSS, or 10 by 10 and 20 by 20 um from VM to
+  VDD: -32, -33 and -25 mV at tt. The charge is not a capacitive kick but
+  the two stages' current difference, so the capacitors only slow it.
+- An upper bridge 1.2 to 1.6 times wider than the lower one: -18 to -0.3 mV
+  at tt and down to -13 mV at ff. With the lower bridge narrowed as well
+  (8/7.5 um under 12/11 um, and 7.5/7 um under 13/12 um) the p-well junction
+  held to -0.1 mV, but VM then starts below VSS and forward-biases the lower
+  stage's n-wells on VM by 38 to 85 mV, so the forward bias only moves to
+  another junction.
+- The lower stage's PMOS in n-wells on VDD, so VM may fall below VSS with no
+  junction to it: the body effect dropped sensitivity_2s at ss to 0.935 and
+  0.955 V.
+
+The row stays open with its figure; the forward bias lasts about 0.1 us at
+RF onset and none is seen once VDD has risen.
+
 2. Shunt clamp
 ==============
 

@@ -4,6 +4,7 @@
 # ==============================================================================
 # Writes doc/plots/rectifier_core.png from build/layout/rectifier_core.gds:
 #     make layout && $PYTHON_EXE scripts/plot_layout.py
+# and the two-stage core's picture with --gds and --image.
 """Draw a GDS into a PNG, with the drawing layers from well to metal4."""
 
 import argparse
@@ -15,6 +16,7 @@ import klayout.lay as lay
 
 # Layers shown, with colour and KLayout stipple; the rest are hidden
 SHOWN = {
+    (64, 18): (0x90d0f0, 2),    # dnwell
     (64, 20): (0x40c070, 1),    # nwell
     (65, 20): (0x00a000, 0),    # diff
     (65, 44): (0x806000, 0),    # tap

@@ -72,18 +72,32 @@ def finish_delivered(figure, axes, title, legend_size, image):
 
 
 def plot_sweep(image):
-    chosen = sweep_read.best_runs(plan_runs("sweep"))
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for corner, label in CORNERS.items():
-        if not any(name == corner for name, _ in chosen):
-            continue
-        points = sweep_read.corner_points(chosen, corner)
-        line, = axes.plot([point.delivered_dbm for point in points], [point.pce_pct for point in points],
-                          marker="o", markersize=3, linewidth=1.2, label=f"{label}, transistors")
-        curve = model_curve(corner)
-        if curve:
-            axes.plot(*curve, linestyle="--", linewidth=1.0, color=line.get_color(), label=f"{label}, model")
-    finish_delivered(figure, axes, "Rectifier core into 100 kOhm, extracted layout and model", 8, image)
+    """PCE against delivered power and the rail against available power, both modes where swept."""
+    modes = [("sweep", "pce", "single stage", "-")]
+    if (ROOT / "build" / "records" / "sweep_2s").is_dir():
+        modes.append(("sweep_2s", "pce_2s", "two stages", ":"))
+    figure, (pce_axes, rail_axes) = plt.subplots(1, 2, figsize=(9.6, 3.8), dpi=100)
+    for plan, bench, mode, style in modes:
+        chosen = sweep_read.best_runs(plan_runs(plan, bench))
+        for index, (corner, label) in enumerate(CORNERS.items()):
+            if not any(name == corner for name, _ in chosen):
+                continue
+            points = sweep_read.corner_points(chosen, corner)
+            pce_axes.plot([point.delivered_dbm for point in points], [point.pce_pct for point in points],
+                          linestyle=style, marker="o", markersize=2.5, linewidth=1.2, color=f"C{index}",
+                          label=f"{label}, {mode}")
+            rail_axes.plot([point.pin_dbm for point in points], [point.vout_v for point in points],
+                           linestyle=style, marker="o", markersize=2.5, linewidth=1.2, color=f"C{index}",
+                           label=f"{label}, {mode}")
+            curve = model_curve(corner) if plan == "sweep" else None
+            if curve:
+                pce_axes.plot(*curve, linestyle="--", linewidth=0.8, color=f"C{index}", label=f"{label}, model")
+    rail_axes.axhline(1.0, color="grey", linewidth=0.6)
+    rail_axes.set_xlabel("available power (dBm)")
+    rail_axes.set_ylabel("VDD across 100 kOhm (V)")
+    rail_axes.set_title("Rail, no clamp", fontsize=10)
+    rail_axes.grid(True, linewidth=0.3)
+    finish_delivered(figure, pce_axes, "Extracted cores into 100 kOhm, and the model", 6, image)
 
 
 def plot_fx(image):

@@ -53,6 +53,11 @@ WEAK_FIGURES = ["releases", "reassertions", "switch_closes", "switch_opens", "pg
                 "first_pg_us", "first_close_us", "first_release_us", "vdd_avg_v", "vdd_min_v", "vdd_max_v",
                 "vmcu_avg_v", "vmcu_released_min_v", "sw_duty", "rst_duty"]
 WAKE_FIGURES = ["pg_us", "release_us", "relapses", "vmcu_v", "vdd_release_v", "oxide_max_v"]
+SWEEP_2S_FIGURES = ["vout_v", "pce_pct", "pin_uw", "lower_share", "feed_share", "g2_below_mv", "oxide_max_v",
+                    "cin_ff", "drift_pct"]
+CLAMP_FIGURES = ["rail_max_v", "oxide_max_v", "d7_forward_v", "settle_mv"]
+CLAMP_2S_FIGURES = ["rail_max_v", "oxide_max_v", "oxide_lower_v", "d7_forward_v", "wells_min_v", "vm_peak_v",
+                    "settle_mv"]
 DROPOUT_FIGURES = ["releases_before_off", "vdd_at_rf_off_v", "vdd_at_reset_v", "off_to_reset_us",
                    "switch_opened", "off_to_open_us", "off_to_pg_fall_us", "vdd_at_pg_fall_v",
                    "vmcu_at_reset_v", "fall_v_per_us"]
@@ -109,6 +114,41 @@ PLANS = {
             ("pce", "tt", [SWEEP_POWERS], None, PCE_FIGURES),
             ("pce", "ss", [SWEEP_POWERS], None, PCE_FIGURES),
             ("pce", "ff", [SWEEP_POWERS], None, PCE_FIGURES),
+        ],
+    },
+    "sweep_2s": {
+        "config": "benches/records.toml",
+        "title": "PCE Sweep of the Two-stage Core",
+        "about": (
+            "The two-stage mode's pce bench (benches/pce_2s.spice) from -25 to 0 dBm of available power in "
+            "2.5 dB steps at tt, ss and ff, with 100 kOhm and 10 pF on VDD behind its own matching network "
+            "benches/match_2s.spice. The figures are read as in the single core's sweep record, and the bench "
+            "holds the core alone, without the shunt clamp. oxide_max_v is the highest stress of any device "
+            "of either stage against its own source, drain and body over the window."),
+        "settle": SETTLE_CYCLES,
+        "summary": "sweep_2s",
+        "steps": [
+            ("pce_2s", "tt", [SWEEP_POWERS], None, SWEEP_2S_FIGURES),
+            ("pce_2s", "ss", [SWEEP_POWERS], None, SWEEP_2S_FIGURES),
+            ("pce_2s", "ff", [SWEEP_POWERS], None, SWEEP_2S_FIGURES),
+        ],
+    },
+    "oxide_0dbm": {
+        "config": "benches/records.toml",
+        "title": "Oxide Stress of Both Modes at 0 dBm",
+        "about": (
+            "The clamp bench (the whole macro at 0 dBm of available power, PD high so the switch stays "
+            "open, 47 pF on VDD, 6 us from every node at 0 V) with the single-stage core (benches/clamp.spice) "
+            "and with the two-stage core (benches/clamp_2s.spice), at tt, ss and ff. oxide_max_v is the highest "
+            "voltage across any rectifier device's oxide over the whole run, in the two-stage core each device "
+            "against its own source, drain and body. d7_forward_v is the highest voltage of D7's and D8's "
+            "drains (G2 and G4, of either stage) above their n-well, a forward bias where positive. "
+            "wells_min_v is the lowest reverse bias of the upper stage's p-well to deep n-well and deep "
+            "n-well to substrate junctions."),
+        "summary": "oxide_0dbm",
+        "steps": [
+            ("clamp", "tt,ss,ff", [], None, CLAMP_FIGURES),
+            ("clamp_2s", "tt,ss,ff", [], None, CLAMP_2S_FIGURES),
         ],
     },
     "fx": {
@@ -210,9 +250,12 @@ def netlists(plan):
     if plan.get("schematic"):
         return "Every block is simulated as its schematic (signoff sim --schematic)."
     config = (ROOT / "signoff" / "galux.toml").read_text()
-    drawn = re.search(r'name\s*=\s*"rectifier_core"[^\[]*layout\s*=', config)
+    drawn = [name for name in ("rectifier_core", "rectifier_core_2s")
+             if re.search(rf'name\s*=\s*"{name}"[^\[]*layout\s*=', config)]
     if drawn:
-        return "The rectifier core is simulated as its extracted layout, every other block as its schematic."
+        cores = " and ".join(f"the {'two-stage' if name.endswith('_2s') else 'rectifier'} core" for name in drawn)
+        return f"{cores[0].upper()}{cores[1:]} {'are' if len(drawn) > 1 else 'is'} simulated as extracted " \
+               "layout, every other block as its schematic."
     return "Every block is simulated as its schematic."
 
 
@@ -227,8 +270,9 @@ def tree():
 # The files that make a run's circuit, compared when a record's steps were run
 # on different commits
 CIRCUIT = ["cells", "layout", "rtl", "scripts/cell_netlist.py", "scripts/synth_sequencer.tcl",
-           "benches/rf_drive.spice", "benches/match.spice", "benches/oxide_pairs.spice",
-           "benches/pce.spice", "benches/wake.spice"]
+           "benches/rf_drive.spice", "benches/match.spice", "benches/match_2s.spice", "benches/oxide_pairs.spice",
+           "benches/pce.spice", "benches/pce_body.spice", "benches/pce_2s.spice", "benches/wake.spice",
+           "benches/wake_body.spice", "benches/wake_2s.spice"]
 
 
 def same_circuit(trees):
@@ -619,7 +663,81 @@ def fx_summary(all_runs, reruns, by_bench):
     return lines
 
 
-SUMMARIES = {"fx": fx_summary, "sweep": sweep_summary, "loads": loads_summary, "weak_rf": weak_rf_summary,
+def sweep_2s_summary(all_runs, reruns, by_bench=None):
+    """Both modes side by side, the single core's from make sweep's run folders."""
+    lines = ["Both modes", "==========", ""]
+    lines += ["Sensitivity, peak PCE and dynamic range are read as in the single core's sweep record "
+              "(scripts/sweep_read.py). The single core's figures come from the run folders of make sweep "
+              "under build/records/sweep, where they exist. The rail of each mode is compared at every swept "
+              "power, and the mode with the higher rail is named.", ""]
+    single_runs = {}
+    for folder in sorted((ROOT / "build" / "records" / "sweep").glob("*_pce*")):
+        single_runs.update(read_runs(folder, "pce"))
+    chosen = sweep_read.best_runs(all_runs)
+    single = sweep_read.best_runs(single_runs) if single_runs else {}
+    rows, problems, choice = [], [], []
+    for corner in ("tt", "ss", "ff"):
+        figures = []
+        for runs in (chosen, single):
+            try:
+                figures.append(sweep_read.summarize(sweep_read.corner_points(runs, corner)))
+            except SweepError as problem:
+                figures.append(None)
+                problems.append(f"At {corner} the {'two-stage' if runs is chosen else 'single-stage'} figures "
+                                f"could not be derived: {problem}.")
+        row = [corner]
+        for summary in figures:
+            if summary is None:
+                row += ["not read", "", ""]
+                continue
+            row += [f"{summary.sensitivity_dbm:.2f}" if summary.sensitivity_dbm is not None else "not reached",
+                    f"{summary.peak_pce_pct:.1f}", f"{summary.dr_db:.2f}"]
+        rows.append(row)
+        if single:
+            try:
+                two = {point.pin_dbm: point for point in sweep_read.corner_points(chosen, corner)}
+                one = {point.pin_dbm: point for point in sweep_read.corner_points(single, corner)}
+            except SweepError:
+                continue
+            for pin in sorted(set(two) & set(one)):
+                better = "two-stage" if two[pin].vout_v > one[pin].vout_v else "single-stage"
+                choice.append([corner, f"{pin:g}", f"{one[pin].vout_v:.3f}", f"{two[pin].vout_v:.3f}",
+                               f"{one[pin].pce_pct:.1f}", f"{two[pin].pce_pct:.1f}", better])
+    lines += simple_table(["Corner", "2s sensitivity (dBm avail.)", "2s peak PCE (%)", "2s DR (dB)",
+                           "1s sensitivity (dBm avail.)", "1s peak PCE (%)", "1s DR (dB)"], rows)
+    if choice:
+        lines += ["The rail and PCE of both modes at each swept power follow.", ""]
+        lines += simple_table(["Corner", "Available (dBm)", "1s vout (V)", "2s vout (V)", "1s PCE (%)",
+                               "2s PCE (%)", "Higher rail"], choice)
+    else:
+        problems.append("No run folder of make sweep was found, so the modes are not compared.")
+    lines += problems + ([""] if problems else []) + rerun_list(reruns)
+    return lines
+
+
+def oxide_0dbm_summary(all_runs, reruns, by_bench):
+    lines = ["Both modes at 0 dBm", "===================", ""]
+    lines += ["The highest oxide stress and drain forward bias of each mode at each corner follow, "
+              "against the 2.0 V oxide limit.", ""]
+    rows = []
+    for corner in ("tt", "ss", "ff"):
+        for bench, mode in (("clamp", "single-stage"), ("clamp_2s", "two-stage")):
+            found = [(figures, error) for run, (figures, error) in by_bench.get(bench, {}).items()
+                     if run.split("_")[0] == corner]
+            if not found or found[0][1] or not found[0][0]:
+                rows.append([corner, mode, "failed", "", "", ""])
+                continue
+            figures = found[0][0]
+            oxide = figure(figures, "oxide_max_v")
+            rows.append([corner, mode, figures.get("rail_max_v", ""), figures.get("oxide_max_v", ""),
+                         figures.get("d7_forward_v", ""),
+                         "" if oxide is None else ("within" if oxide <= 2.0 else "over")])
+    lines += simple_table(["Corner", "Mode", "Rail peak (V)", "Oxide (V)", "D7/D8 drain forward (V)",
+                           "2.0 V limit"], rows)
+    return lines
+
+
+SUMMARIES = {"fx": fx_summary, "sweep_2s": sweep_2s_summary, "oxide_0dbm": oxide_0dbm_summary, "sweep": sweep_summary, "loads": loads_summary, "weak_rf": weak_rf_summary,
              "dropout": dropout_summary, "crosscheck": crosscheck_summary}
 
 

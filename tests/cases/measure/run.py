@@ -2,7 +2,8 @@
 # ==============================================================================
 # run.py                      Known-answer tests of the wake, early and idle figures
 # ==============================================================================
-"""Feed known waveforms to the measurement lines of the wake and idle decks.
+"""Feed known waveforms to the measurement lines of the wake and idle decks,
+and to the two-stage core's oxide and well lines.
 
 Each case builds a small deck of PWL sources on the nodes that the lines read,
 includes the lines inside its .control block after a transient, runs plain
@@ -53,6 +54,21 @@ def idle_sources(released, powered_down, rst_released=True):
     return sources
 
 
+def two_stage_sources(vm, vdd, g2u_peak=0.8):
+    """The two-stage core's nodes: lower gates and pins at 0 V, upper pins and
+    gates on VM's end level, and G2U pulsed to g2u_peak at 3 us."""
+    upper = [(0, 0), (1e-6, 0.8)]
+    sources = {"dd": ("v", "vdd", vdd), "vm": ("v", "xdut.xrect.vm", vm),
+               "rp": ("v", "rfp", [(0, 0)]), "rn": ("v", "rfn", [(0, 0)]),
+               "rpu": ("v", "xdut.xrect.rfpu", upper), "rnu": ("v", "xdut.xrect.rfnu", upper)}
+    for index in range(1, 7):
+        sources[f"g{index}"] = ("v", f"xdut.xrect.g{index}", [(0, 0)])
+        sources[f"g{index}u"] = ("v", f"xdut.xrect.g{index}u", upper)
+    sources["g2u"] = ("v", "xdut.xrect.g2u", upper + [(3e-6, 0.8), (3.01e-6, g2u_peak), (3.1e-6, g2u_peak),
+                                                       (3.11e-6, 0.8)])
+    return sources
+
+
 CASES = [
     # name, lines, sources, stop, answer (None: the figure must be refused)
     ("wake_clean", "wake_measure.spice", wake_sources(3e-6, []), 10e-6,
@@ -79,6 +95,16 @@ CASES = [
      {"current_ua": 1.6, "seq_ua": 0.3, "released_ua": 1.2, "powerdown_ua": 1.6}),
     ("idle_not_released", "idle_measure.spice", idle_sources((0.5, 0.8, 0.3), (0.4, 0.7, 0.1), False), 12e-6,
      {"current_ua": None}),
+    # VM 0.3 V over VDD at 0.1 us; G2U 1.7 V over RFPU and 0.9 V over VDD at 3 us
+    ("two_stage_pwell_forward", "oxide_macro_2s.spice",
+     two_stage_sources([(0, 0), (0.1e-6, 0.32), (0.5e-6, 0.32), (1e-6, 0.8)],
+                       [(0, 0), (0.1e-6, 0.02), (1e-6, 1.6)], g2u_peak=2.5), 5e-6,
+     {"oxide_max_v": 1.7, "oxide_lower_v": 0.8, "d7_forward_v": 0.9, "wells_min_v": -0.3,
+      "lower_nwell_v": 0.0}),
+    # VM 0.2 V under VSS, never over VDD
+    ("two_stage_nwell_forward", "oxide_macro_2s.spice",
+     two_stage_sources([(0, 0), (0.2e-6, -0.2), (0.4e-6, -0.2), (1e-6, 0.8)], [(0, 0), (1e-6, 1.6)]), 5e-6,
+     {"wells_min_v": 0.0, "lower_nwell_v": -0.2}),
 ]
 
 
