@@ -727,11 +727,10 @@ def oxide_0dbm_summary(all_runs, reruns, by_bench):
             if not found or found[0][1] or not found[0][0]:
                 rows.append([corner, mode, "failed", "", "", ""])
                 continue
-            figures = found[0][0]
-            oxide = figure(figures, "oxide_max_v")
-            rows.append([corner, mode, figures.get("rail_max_v", ""), figures.get("oxide_max_v", ""),
-                         figures.get("d7_forward_v", ""),
-                         "" if oxide is None else ("within" if oxide <= 2.0 else "over")])
+            values = [figure(found[0][0], name) for name in ("rail_max_v", "oxide_max_v", "d7_forward_v")]
+            oxide = values[1]
+            rows.append([corner, mode] + ["missing" if value is None else f"{value:.3f}" for value in values]
+                        + ["" if oxide is None else ("within" if oxide <= 2.0 else "over")])
     lines += simple_table(["Corner", "Mode", "Rail peak (V)", "Oxide (V)", "D7/D8 drain forward (V)",
                            "2.0 V limit"], rows)
     return lines

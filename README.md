@@ -144,22 +144,33 @@ A fresh machine needs two commands:
 ```
 make typ     # whole macro at typical and 27 C, -10 dBm onset
 make test    # the project's own tests, make layout, then signoff run on
-             # signoff/rectifier_core.toml and signoff/galux.toml
+             # signoff/rectifier_core.toml, signoff/rectifier_core_2s.toml
+             # and signoff/galux.toml
 ```
+
+`STAGES=2` (default 1) picks the two-stage nested mode's decks and network
+in `make typ`, `make pce`, `make wake`, `make sweep` and `make match`, for
+example `make pce STAGES=2 PIN=-16 CORNER=ff`. The mode is not a variable of
+the sign-off configuration: `signoff/galux.toml` holds both modes' rows, each
+on its own decks.
 
 Other targets are `make pce PIN=-15 CORNER=ss` (steady-state PCE at one input
 power and corner), `make wake CORNER=ss`, `make match` (tunes the matching
 network and writes `benches/match.spice`; `make match BRIDGE=fx` tunes the
-plain FX bridge's own network into `benches/fx_match.spice`), `make offsets`
+plain FX bridge's own network into `benches/fx_match.spice`, and `make match
+STAGES=2` the two-stage core's into `benches/match_2s.spice`), `make offsets`
 (the start-offset case of the pce bench at -15 dBm tt, -25 dBm ss and
 -20 dBm ff), `make sequencer` (builds `build/sequencer.spice`
-from `rtl/sequencer.sv`), `make layout` (draws the rectifier core into
-`build/layout/rectifier_core.gds` from `layout/rectifier_core.tcl`), `make pex`
+from `rtl/sequencer.sv`), `make layout` (draws both cores into
+`build/layout/rectifier_core.gds` and `build/layout/rectifier_core_2s.gds`
+from `layout/rectifier_core.tcl` and `layout/rectifier_core_2s.tcl`), `make pex`
 (extracts the drawn core and runs pce on it at -15 dBm and tt), `make model
 CORNER=tt` (fits the real-number model `model/galux_rnm.sv` at one corner
 into `build/model/`, and at tt also rewrites the committed
 `model/galux_tt.params` that the logic bench reads), and the recorded runs of
-`doc/records/`: `make sweep`, `make fx` (the core's schematic against a
+`doc/records/`: `make sweep` (and `make sweep STAGES=2`, whose plot holds
+both modes), `make oxide_0dbm` (the clamp deck of both modes at 0 dBm),
+`make fx` (the core's schematic against a
 plain FX bridge of the same bridge devices at equal delivered power), `make
 loads`, `make weak_rf`, `make weak_rf_m13`, `make dropout`,
 `make crosscheck` (the wake deck with the co-simulated and the transistor
@@ -186,14 +197,14 @@ The source tree is laid out as below.
 
 | Path | Content |
 |------|---------|
-| `cells/` | One hand-written SPICE subcircuit a block, and the top `galux.spice` |
-| `layout/rectifier_core.tcl` | Magic script that draws the rectifier core |
+| `cells/` | One hand-written SPICE subcircuit a block, the tops `galux.spice` and `galux_2s.spice` and the blocks they share |
+| `layout/` | Magic scripts that draw the rectifier core and the two-stage core from shared procedures (`core_draw.tcl`) |
 | `rtl/sequencer.sv` | Wake-up sequencer |
 | `model/` | Real-number model, its fit, its sweep and the generated typical parameters |
 | `flow/` | The sequencer through the kit's stock OpenROAD flow |
 | `scripts/` | Sequencer synthesis and cell netlist writer, matching-network tuner, recorded-run writer, plots |
 | `benches/` | ngspice testbenches, one a bench of `signoff/galux.toml` |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/cases/` | The project's own test inputs |
 | `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
 | `doc/` | Datasheet, design review table, design failures and bench records |
