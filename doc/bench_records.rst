@@ -27,19 +27,20 @@ cores share the machine. The figures of 89934b0 below count each fault's
 reruns once, as the later reader does; that run's own log printed 9482 s,
 with each fault's whole rerun counted beside its runs.
 
-==================================================  =====  ======  ===========  ===========  ===========  ===========  ===========
-Bench                                               Runs   Budget  89934b0, 8   d676c2c, 2   260b1c1, 8   8631562, 2   ce3f6bb, 8
-==================================================  =====  ======  ===========  ===========  ===========  ===========  ===========
-wake                                                3      1200    1265         1521         1180         899          733
-weak-RF row                                         3      1200    1245         1211         1139         715          675
-clamp                                               3      750     837          838          767          452          466
-pce, galux and the core's own configuration         10     2000    1088         1104         1146         653          653
-pgood, nominal and 30 samples a corner              93     1400    823          815          732          456          455
-model and its two faults' reruns                    9      1500    2334         3232         2129         2547         1504
-early, idle, switch, clampac, logic, flow, faults   19     950     777          765          637          1336         410
-total                                               140    9000    8369         9486         7730         7058         4896
-whole run                                                          1566         4052         1400         3291         902
-==================================================  =====  ======  ===========  ===========  ===========  ===========  ===========
+=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========
+Bench                                              Runs  Budget  89934b0, 8  d676c2c, 2  260b1c1, 8  8631562, 2  ce3f6bb, 8  770df82, 2
+=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========
+wake                                               3     1200    1265        1521        1180        899         733         1059
+weak-RF row                                        3     1200    1245        1211        1139        715         675         637
+clamp                                              3     750     837         838         767         452         466         458
+pce, galux and the core's own configuration        10    2000    1088        1104        1146        653         653         731
+pgood, nominal and 30 samples a corner             93    1400    823         815         732         456         455         453
+model and its two faults' reruns                   9     1500    2334        3232        2129        2547        1504        2240
+early, idle, switch, clampac, logic, flow, faults  19    950     777         765         637         1336        410         417
+two-stage mode (pce_2s, wake_2s, feed_2s, core)    9     2700                                                                1569
+total                                              149   11000   8369        9486        7730        7058        4896        7564
+whole run                                                        1566        4052        1400        3291        902         3127
+=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========
 
 All figures are seconds. On eight cores the spec runs took 1034 s in
 89934b0 and 899 s in 260b1c1, where the weak-RF runs start at once, and the
@@ -73,6 +74,16 @@ CI run took 902 s, inside the 20 minutes aimed at, with the bench runs at
 4896 s, the longest run 247 s (wake at ff), the logic bench 13 s and the
 early-release fault's logic run 9 s, and it gave the same figure on every
 row as the run of 3ece14a. Its two-core run (``taskset -c 0,1``) took 2711 s, with the bench runs at 6492 s and the longest run, galux/faults/nested_well/run/model/tt, at 428 s.
+
+Commit 770df82 adds the two-stage mode. Its two-core CI run (``taskset -c
+0,1``, a fresh clone, ``CI=true``, an empty HOME) took 3127 s, with 149
+bench runs at 7564 s; the earlier columns count 140 runs against a 9000 s
+budget, which becomes 11000 s with the mode. The mode's row holds pce_2s
+(three runs, 308 s), wake_2s (three, 961 s, 301 to 331 s each), feed_2s
+(one, under 1 s) and signoff/rectifier_core_2s.toml's pce_2s run (297 s,
+while it shared the two cores with the other two configurations) and its
+LVS fault (3 s), 1569 s against the 2700 s allowed. The longest run was the
+single core's wake at tt, 439 s, and none exceeded 600 s.
 
 3. Start offsets of the pce bench
 =================================
@@ -407,8 +418,14 @@ sweep of commit 95d3b5a, from -15 to -10 dBm, PCE moved by -2.0 to +9.3
 points and the rail by +1.8 to +67.3 mV, both at equal available power,
 and the oxide rose by 0.02 to 0.20 V. The pce bench holds the core without
 the clamp, so above about -10 dBm its rail and oxide readings are those of
-a bare core. The uncommitted changes that the record names were edits of
-the documents and of the pending list.
+a bare core.
+
+The record below is a second run of ``make sweep``, made for the
+comparison with the two-stage core, after the pce bench's body was split
+so that both modes share it (the tree that became commit 4be166e; the
+record names its first step's tree, 3818cf5 with those changes, and the
+two-stage files that changed while it ran). It gave the same figure as the
+run of commit 8631562 at every point.
 
 .. include:: records/sweep.rst
 
@@ -529,3 +546,64 @@ ff_cold    -12        1.503     74.8      30.16        -580.2       2.12
 The rail at -12 dBm holds 1.0 V at both crossings, and G2 stays under the
 mean of RFN at -22.5 dBm.
 
+
+22. Two-stage mode before drawing
+=================================
+
+The two-stage core was first run as its schematic (``signoff sim
+--schematic``) behind its own network, which ``make match STAGES=2`` tuned on
+that schematic at -13.5 dBm and tt: 168.1 nH a leg, 308.3 fF, the input at
+16.9 kOhm parallel 91.2 fF, 0.662 of the available power at the pins. One
+pce_2s run at -16 dBm and tt took 63 s alone; three wake_2s runs at tt, ss
+and ff side by side took 383 s of wall time and 1062 s of CPU time. The
+drawn design gave these figures on the schematic:
+
+====================================  =======  =======  =======
+Figure                                tt       ss       ff
+====================================  =======  =======  =======
+Rail at -16 dBm (V)                   1.086    1.027    1.029
+Feed share under drive at -16 dBm     0.971    0.975    0.965
+Reset release at -10 dBm (us)         6.504    7.004    6.254
+Highest oxide, wake run (V)           1.291    1.313    1.295
+Lowest VDD - VM, wake run (mV)        -43.7    -41.2    -45.3
+====================================  =======  =======  =======
+
+The variants tried on the way are in the design failures, sections 1.14
+and 1.15. After drawing,
+``make match STAGES=2`` retuned the network on the extraction: 170.6 nH,
+248.2 fF, the input at 17.4 kOhm parallel 145.4 fF, 0.659 of the available
+power. A network tuned at -16 dBm instead (180.7 nH, 227.5 fF, share 0.644)
+gave 1.070, 1.003 and 1.004 V at tt, ss and ff, no better, and was not kept.
+
+23. PCE sweep of the two-stage core
+===================================
+
+``make sweep STAGES=2`` ran the pce_2s bench from -25 to 0 dBm. The record
+is below, with the single core's figures from ``make sweep`` beside it.
+
+.. include:: records/sweep_2s.rst
+
+24. Oxide of both modes at 0 dBm
+================================
+
+``make oxide_0dbm`` ran the clamp deck of both modes. The record is below.
+
+.. include:: records/oxide_0dbm.rst
+
+25. Two-stage core at the crossings
+===================================
+
+``signoff sim benches/crossings.toml pce_2s --corner ss_hot,ff_cold --at
+pin_dbm=-16,-12`` ran the two-stage core's extraction behind its own network
+on the tree of commit 770df82. The figures are below.
+
+=========  =========  ========  ========  ==========
+Crossing   Pin (dBm)  VDD (V)   PCE (%)   Oxide (V)
+=========  =========  ========  ========  ==========
+ss_hot     -16        1.011     67.0      0.75
+ss_hot     -12        1.725     74.2      1.30
+ff_cold    -16        1.058     70.6      0.68
+ff_cold    -12        1.719     72.9      1.13
+=========  =========  ========  ========  ==========
+
+The rail at -16 dBm holds 1.0 V at both crossings.

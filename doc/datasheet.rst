@@ -12,7 +12,9 @@ VDD from differential RF. A shunt clamp limits the rail, a power-good detector
 with hysteresis watches it, and a sequencer in sky130_fd_sc_hd cells closes a
 PMOS load switch onto the MCU supply VMCU and then releases the MCU's reset.
 A SystemVerilog real-number model of the macro, fitted at each corner, comes
-with it for system and logic simulation.
+with it for system and logic simulation. A two-stage nested mode of the
+rectifier (section 4.7) trades the single core's range at high input for a
+lower sensitivity and half the stress on each device.
 
 The rectifier core is drawn (``layout/rectifier_core.tcl``), and every figure
 of the core below comes from its extracted netlist; the other blocks are
@@ -26,7 +28,10 @@ test`` on commit 8631562 on two cores, which ran ``signoff run`` on
 holds the core with the low-power mode of its nested rectifier. Later
 commits change documents, records and plot scripts, and the model's solver
 for the pin amplitude (commit ce3f6bb); the eight-core CI runs of commits
-3ece14a and ce3f6bb gave the same figure on every row.
+3ece14a and ce3f6bb gave the same figure on every row. The two-core CI run
+of commit 770df82, which adds the two-stage mode (section 4.7) and
+``signoff/rectifier_core_2s.toml``, gave the same figure again on every row
+of the single-stage core.
 
 2. Pins
 =======
@@ -119,7 +124,8 @@ rows describe the core alone. At low input M5 holds G2 a few millivolts
 under the mean of RFN, the forward mode, and from -21.5, -20.0 and
 -22.2 dBm at tt, ss and ff D7 lifts it above that mean, the reverse mode
 (the sweep record's mode crossing). The plot shows the sweep at the three
-corners with the fitted model's curve beside it.
+corners with the fitted model's curve beside it, and the two-stage mode's
+sweep (section 4.7) dotted, with the rail of both against available power.
 
 .. image:: plots/pce_sweep.png
 
@@ -257,6 +263,100 @@ clamp's shunt leaks 4.5 uA, which a design that holds the clamp row at ss
 and 0 C could not cut to the 2 uA aimed at (the design failures, section
 2.5).
 
+4.7 Two-stage mode
+------------------
+
+The two-stage core (``cells/rectifier_core_2s.spice``) puts two dual-mode
+nested stages in series for the DC path and in parallel for the RF. The
+lower stage rectifies RFP and RFN from VSS onto the mid rail VM, and the
+upper stage rectifies RFPU and RFNU, fed from the pins through two 20 by
+20 um MIM capacitors, from VM onto VDD. Each device then carries about half
+of the rail, and the two inputs in parallel read about a third of the
+single core's resistance, so the mode's own network
+(``benches/match_2s.spice``, 171 nH a leg and 248 fF, tuned on the
+extraction at -13.5 dBm and tt; 168 nH and 308 fF on the schematic) delivers
+0.66 of the available power against 0.51. The upper stage's gate couplings
+take RFP and RFN themselves, so the feed capacitors carry only the upper
+bridge. Its NMOS and bleed resistors sit in an isolated p-well on VM inside
+a deep n-well on VDD, which joins the upper PMOS n-wells; the lower stage's
+n-wells are on VM.
+
+The mode's rows run on its own decks (pce_2s, wake_2s, feed_2s) behind its
+own network, on the extracted two-stage core. The figures below are from
+the two-core CI run of commit 770df82, apart from the power at the pins, VM
+and the tt and ss shares, which come from ``signoff sim`` runs of the same
+benches on the tree of commit 4be166e that printed the same rows.
+
+================================================  =======  =======  =======
+Figure                                            tt       ss       ff
+================================================  =======  =======  =======
+Rail across 100 kOhm at -16 dBm (V)               1.069    1.004    1.004
+PCE at -16 dBm (%)                                70.8     65.5     61.4
+Power at the pins at -16 dBm (uW)                 16.14    15.40    16.42
+VM over VDD at -16 dBm                            0.53     0.54     0.53
+Upper stage's share of the pin swing, AC          0.926    0.943    0.908
+Reset release from -10 dBm onset (us)             6.754    7.004    6.504
+Reset assertions to 10 us                         0        0        0
+Highest oxide, whole wake run (V)                 1.336    1.373    1.334
+Highest D7/D8 drain over its n-well, wake (V)     0.392    0.472    0.400
+Lowest p-well to deep n-well bias, wake (mV)      -54.0    -55.6    -49.3
+================================================  =======  =======  =======
+
+Every oxide figure of the mode is a device's gate against its own source,
+drain and body; the single core's read the gates against VSS and VDD. The
+highest oxide over the wake run is less than half of the single core's
+2.44 to 2.64 V (section 7), because each stage sees about half of the rail.
+The small-signal share of the feed capacitors is taken with the rail at the
+corner's supply and the pins at half of it; ff holds the low MIM
+capacitance.
+At the crossings ss_hot and ff_cold the rail at -16 dBm reads 1.011 and
+1.058 V (the bench records, section 25).
+
+The sweeps of both modes (``make sweep`` and ``make sweep STAGES=2``, the
+bench records, sections 14 and 23) compare them at equal available power
+behind their own networks. The table below gives what decides between them.
+
+==============================================  ==============  ==============  ==============
+Figure, single stage / two stages               tt              ss              ff
+==============================================  ==============  ==============  ==============
+1.0 V across 100 kOhm from (dBm available)      -15.6 / -16.5   -15.8 / -16.0   -15.1 / -16.1
+Dynamic range, PCE over 0.8 of peak (dB)        15.7 / 14.6     14.4 / 13.4     7.8 / 12.4
+Higher rail of the two, swept points (dBm)      to -20 / from   to -17.5 / from to -22.5 / from
+                                                -17.5           -15             -20
+Highest input with every oxide within 2.0 V,    -12.9 / -9.0    -12.7 / -8.9    -12.8 / -8.9
+bare core (dBm available)
+==============================================  ==============  ==============  ==============
+
+The single core is the choice for the weakest fields, below about -18 dBm
+of available power, where each stage of the two-stage core sees too small a
+swing to rectify well (9 % PCE at -25 dBm at tt against 48 %). The
+two-stage mode reaches the 1.0 V rail 0.3 to 1.0 dB sooner, delivers the
+higher rail from -17.5 dBm at tt up, keeps its PCE over a wider range at
+ff, and leaves every oxide within the budget up to about -9 dBm instead of
+-13 dBm. Both modes wake the MCU from -10 dBm within the 8 us of the wake
+row.
+
+The plot of section 4.1 holds both modes' sweeps.
+
+At RF onset the lower stage charges VM faster than the upper stage passes
+the charge on into the storage capacitor, so VM runs up to 56 mV above VDD
+within the first 10 ns and stays above it for about 0.1 us. That forward
+bias of the upper stage's p-well to deep n-well junction misses the wells_2s
+row, which asks for none; three recorded attempts moved it to another
+junction or cost the sensitivity row (the design failures, section 1.15).
+Once VDD has risen, every well junction of the mode is reverse biased.
+
+The two-stage core is drawn by ``layout/rectifier_core_2s.tcl`` from the
+single core's procedures (``layout/core_draw.tcl``), each stage in two
+mirrored halves and the upper stage turned over above the lower one, with
+the feed capacitors between them. It covers 102.4 by 193.9 um, 19842 um2,
+and its extraction adds 2145 fF, of which 1670 fF is the deep n-well's
+junction capacitance to VSS and to VM, on the rails only.
+``signoff/rectifier_core_2s.toml`` finds no DRC error and an LVS match of 58
+devices and 4 ports.
+
+.. image:: plots/rectifier_core_2s.png
+
 5. Wake-up
 ==========
 
@@ -296,6 +396,16 @@ check follows, and RST_N rises on the nineteenth edge, eleven edges
 (2.75 us at 4 MHz) after the switch closed. A power-down request drops RST_N
 on the first edge after its synchroniser and opens the switch one edge
 later. Loss of power-good drops both at once.
+
+Reset is therefore released 18 to 19 clock periods after power-good, the
+fraction depending on where power-good falls in the clock cycle. At ss the
+wake deck reads power-good at 2.107 us and the release at 6.754 us, 18.6
+periods of 250 ns later. Run at ss with slower clocks, the deck released
+reset at 7.284, 7.544 and 7.754 us with periods of 280, 290 and 310 ns, and
+at 8.004 us with 320 ns, so the wake row holds at ss for a clock of
+3.2 MHz or more, 19 % under the 4 MHz of the specification (``signoff sim``
+of the wake bench at ss with ``t_clock`` set, on the tree of commit
+4be166e).
 
 .. image:: plots/wake_tt.png
 
@@ -473,8 +583,23 @@ The rework of the low-power mode raised the -10 dBm readings by 0.14 to
 because the larger PMOS gate coupling swings G2 further; at 0 dBm the
 clamped readings fell by 0.26 to 0.32 V.
 
-Above that power the core works, with the rows of the specification met, but
-its oxides are stressed beyond the budget. Three recorded attempts did not
+The two-stage mode halves that stress. Read the same way from its sweep
+(``make sweep STAGES=2``, the bench records, section 23), its bare core
+stays within 2.0 V up to -9.0, -8.9 and -8.9 dBm at tt, ss and ff. In the
+macro its oxides reach 1.336, 1.373 and 1.334 V over the -10 dBm wake run
+(section 4.7) and 2.120, 2.191 and 2.017 V at 0 dBm with the switch open
+(``make oxide_0dbm``, the bench records, section 24), so the mode is safe
+to about -9 dBm of input and 0.2 V over the budget at 0 dBm.
+
+At 0 dBm the nested diodes' drains (G2 and G4) rise above their n-wells by
+0.924, 0.961 and 0.864 V in the single core and 0.895, 0.940 and 0.825 V in
+the two-stage core at tt, ss and ff, and over
+the -10 dBm wake run by 0.753, 0.767 and 0.711 V in the single core and
+0.392, 0.472 and 0.400 V in the two-stage core (CI run of commit 770df82):
+a forward-biased junction into the well at every peak of the gate swing.
+
+Above its safe power the single core works, with the rows of the
+specification met, but its oxides are stressed beyond the budget. Three recorded attempts did not
 bring the -10 dBm point of the bare core within 2.0 V, because its rail
 reaches 1.86 to 1.95 V there (the design failures, section 1.10); in the
 macro the load and the clamp hold the rail near 1.7 V and the oxides still

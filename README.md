@@ -103,6 +103,32 @@ The project adds rows of its own, measured in the same run.
 | dynamic_range_wide, the model's dynamic range beside the 6 dB row | at least 10 dB | 7.57 dB | ff | model fitted on the extracted core | missed, listed with three attempts |
 | gate_below_pin, G2 under the mean of RFN at -25 dBm | at least 0 mV | 6.35 mV | tt | extracted core | met |
 
+The two-stage nested mode has rows of its own, on its own decks and on its
+extracted core (`signoff/galux.toml`), measured in the two-core CI run of
+commit 770df82, and `signoff run signoff/rectifier_core_2s.toml` ended
+SIGNOFF PASS in the same run: no DRC error, an LVS match of 58 devices and 4
+ports, sensitivity_2s met at tt on the extraction (1.069 V), and a gate
+coupling capacitor of the upper stage strapped to its own pin caught by LVS.
+That run gave the same figure as before on every row of the tables above.
+
+| Row | Limit | Worst | At | Netlist | Status |
+|-----|-------|-------|----|---------|--------|
+| sensitivity_2s, rail across 100 kOhm at -16 dBm | at least 1.0 V | 1.004 V | ss | extracted two-stage core | met |
+| pce_2s, PCE at -16 dBm | at least 30 % | 61.4 % | ff | extracted two-stage core | met |
+| feed_2s, upper stage's share of the pin swing, small signal | at least 0.7 | 0.908 | ff (ff) | extracted two-stage core | met |
+| wake_2s_release, reset release from -10 dBm onset | at most 8 us | 7.00 us | ss | extracted two-stage core, schematic rest, sequencer as logic | met |
+| wake_2s_held, reset assertions to 10 us | 0 | 0 | all | extracted two-stage core, schematic rest, sequencer as logic | met |
+| oxide_2s, highest oxide over the wake run, each device against its own terminals | at most 2.0 V | 1.373 V | ss | extracted two-stage core, schematic rest, sequencer as logic | met |
+| wells_2s, lowest reverse bias of the upper stage's well junctions | at least 0 V | -0.056 V | ss | extracted two-stage core, schematic rest, sequencer as logic | out of reach after three attempts, listed |
+
+The mode reaches 1.0 V at -16 dBm where the single core needs about
+-15.5 dBm, and its oxides stay within 1.37 V over the whole -10 dBm wake run
+against the single core's 2.64 V. At 0 dBm with the switch open they reach
+2.02 to 2.19 V against 2.85 to 3.08 V (`make oxide_0dbm`). At RF onset its
+mid rail runs up to 56 mV above VDD for about 0.1 us, a forward bias of the
+p-well under the upper stage that the wells_2s row refuses (the design
+failures, section 1.15).
+
 The weak-RF rows run one switch cycle from a rail preset under the falling
 threshold at -14 dBm. There reset is released once and held at tt, and at
 ss and ff power-good falls during the load check and reset is not released. The 40 us record of the whole macro (`make
@@ -115,19 +141,27 @@ paper's core. At low input its nested rectifier holds the PMOS gates a few
 millivolts under the opposite pin's mean, and from about -20 dBm it lifts
 them above it; against a plain FX bridge of the same bridge devices it is
 ahead below about 1.4 uW delivered at tt and ff and behind above 1.5 uW at
-every corner (`make fx`, listed as low_power_mode). Of the five planted faults four were caught: the cut
+every corner (`make fx`, listed as low_power_mode). Of the six planted faults five were caught: the cut
 hysteresis feedback of the power-good detector failed pg_hyst_nominal, the
 clamp's sense tap moved to the middle of its resistor string failed the
 model's model_rail (the model's rail at 0 dBm rose to 2.51, 2.59 and
 2.39 V at tt, ss and ff in the fault's reruns), a reset released before the
 switch closes failed
-logic_bench, and C2's coupling capacitor strapped to the wrong RF pin failed
-LVS in `signoff/rectifier_core.toml`. The nested diodes' n-wells on their
-own RF pins narrow the model's dynamic range but not below 6 dB: a hand run
-of the fault gave 7.54, 6.06 and 7.47 dB at tt, ss and ff. It stands in
-`signoff/pending` as a miss.
+logic_bench, C2's coupling capacitor strapped to the wrong RF pin failed
+LVS in `signoff/rectifier_core.toml`, and C2U's strapped to the upper
+stage's own pin failed LVS in `signoff/rectifier_core_2s.toml`. The nested
+diodes' n-wells on their own RF pins narrow the model's dynamic range but
+not below 6 dB: the fault's reruns in the CI run of commit 770df82 gave
+7.54, 6.06 and 7.47 dB at tt, ss and ff. It stands in `signoff/pending` as
+a miss.
 
-The eight-core CI run of commit ce3f6bb, the last that changes code, took
+The two-core CI run of commit 770df82 (`taskset -c 0,1`), which adds the
+two-stage mode, took 3127 s, within 6000 s. Its bench runs add up to
+7564 s against the 11000 s budget with the mode, the mode's own benches to
+1569 s against 2700 s (pce_2s 308 s, wake_2s 961 s, feed_2s under 1 s, and
+the two-stage core's own configuration 300 s), and the longest run is the
+wake deck at tt (439 s). Before it, the eight-core CI run of commit
+ce3f6bb, the last that changed code, took
 902 s, inside the 20 minutes aimed at. Its bench runs add up to 4896 s
 against the 9000 s budget, the longest run is the wake deck at ff
 (247 s), and it gave the same figure on every row as the runs of commits
