@@ -27,20 +27,20 @@ cores share the machine. The figures of 89934b0 below count each fault's
 reruns once, as the later reader does; that run's own log printed 9482 s,
 with each fault's whole rerun counted beside its runs.
 
-=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========
-Bench                                              Runs  Budget  89934b0, 8  d676c2c, 2  260b1c1, 8  8631562, 2  ce3f6bb, 8  770df82, 2
-=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========
-wake                                               3     1200    1265        1521        1180        899         733         1059
-weak-RF row                                        3     1200    1245        1211        1139        715         675         637
-clamp                                              3     750     837         838         767         452         466         458
-pce, galux and the core's own configuration        10    2000    1088        1104        1146        653         653         731
-pgood, nominal and 30 samples a corner             93    1400    823         815         732         456         455         453
-model and its two faults' reruns                   9     1500    2334        3232        2129        2547        1504        2240
-early, idle, switch, clampac, logic, flow, faults  19    950     777         765         637         1336        410         417
-two-stage mode (pce_2s, wake_2s, feed_2s, core)    9     2700                                                                1569
-total                                              149   11000   8369        9486        7730        7058        4896        7564
-whole run                                                        1566        4052        1400        3291        902         3127
-=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========
+=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Bench                                              Runs  Budget  89934b0, 8  d676c2c, 2  260b1c1, 8  8631562, 2  ce3f6bb, 8  770df82, 2  a9dce00, 8
+=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+wake                                               3     1200    1265        1521        1180        899         733         1059        765
+weak-RF row                                        3     1200    1245        1211        1139        715         675         637         711
+clamp                                              3     750     837         838         767         452         466         458         470
+pce, galux and the core's own configuration        10    2000    1088        1104        1146        653         653         731         721
+pgood, nominal and 30 samples a corner             93    1400    823         815         732         456         455         453         467
+model and its two faults' reruns                   9     1500    2334        3232        2129        2547        1504        2240        1603
+early, idle, switch, clampac, logic, flow, faults  19    950     777         765         637         1336        410         417         447
+two-stage mode (pce_2s, wake_2s, feed_2s, core)    9     2700                                                                1569        1440
+total                                              149   11000   8369        9486        7730        7058        4896        7564        6624
+whole run                                                        1566        4052        1400        3291        902         3127        1152
+=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 All figures are seconds. On eight cores the spec runs took 1034 s in
 89934b0 and 899 s in 260b1c1, where the weak-RF runs start at once, and the
@@ -84,6 +84,12 @@ budget, which becomes 11000 s with the mode. The mode's row holds pce_2s
 while it shared the two cores with the other two configurations) and its
 LVS fault (3 s), 1569 s against the 2700 s allowed. The longest run was the
 single core's wake at tt, 439 s, and none exceeded 600 s.
+
+Its eight-core CI run, on commit a9dce00 (documents, records and the pending
+list after 770df82), took 1152 s, inside the 20 minutes aimed at, with the
+same 149 bench runs at 6624 s, the mode's at 1440 s, and its longest run
+wake_2s at ff, 330 s. It gave the same figure as the two-core run on every
+row.
 
 3. Start offsets of the pce bench
 =================================

@@ -316,16 +316,14 @@ The sweeps of both modes (``make sweep`` and ``make sweep STAGES=2``, the
 bench records, sections 14 and 23) compare them at equal available power
 behind their own networks. The table below gives what decides between them.
 
-==============================================  ==============  ==============  ==============
-Figure, single stage / two stages               tt              ss              ff
-==============================================  ==============  ==============  ==============
-1.0 V across 100 kOhm from (dBm available)      -15.6 / -16.5   -15.8 / -16.0   -15.1 / -16.1
-Dynamic range, PCE over 0.8 of peak (dB)        15.7 / 14.6     14.4 / 13.4     7.8 / 12.4
-Higher rail of the two, swept points (dBm)      to -20 / from   to -17.5 / from to -22.5 / from
-                                                -17.5           -15             -20
-Highest input with every oxide within 2.0 V,    -12.9 / -9.0    -12.7 / -8.9    -12.8 / -8.9
-bare core (dBm available)
-==============================================  ==============  ==============  ==============
+==================================================  ===============  ===============  ===============
+Figure, single stage / two stages                   tt               ss               ff
+==================================================  ===============  ===============  ===============
+1.0 V across 100 kOhm from (dBm available)          -15.6 / -16.5    -15.8 / -16.0    -15.1 / -16.1
+Dynamic range, PCE over 0.8 of peak (dB)            15.7 / 14.6      14.4 / 13.4      7.8 / 12.4
+Higher rail, single to / two stages from (dBm)      -20 / -17.5      -17.5 / -15      -22.5 / -20
+Every oxide within 2.0 V, bare core, up to (dBm)    -12.9 / -9.0     -12.7 / -8.9     -12.8 / -8.9
+==================================================  ===============  ===============  ===============
 
 The single core is the choice for the weakest fields, below about -18 dBm
 of available power, where each stage of the two-stage core sees too small a

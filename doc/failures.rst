@@ -194,7 +194,7 @@ old G5 start read ``{start_shift}``. signoff took the same start written
 ``{start_shift + min(vdd_est, 0.25)}``, which is what the deck now holds.
 
 1.14 Two-stage core at -16 dBm and ff
-------------------------------------
+-------------------------------------
 
 The first two-stage schematic reused the single core's stage twice, with 15
 by 15 um feed capacitors, behind its own network tuned on that schematic

@@ -155,8 +155,13 @@ not below 6 dB: the fault's reruns in the CI run of commit 770df82 gave
 7.54, 6.06 and 7.47 dB at tt, ss and ff. It stands in `signoff/pending` as
 a miss.
 
-The two-core CI run of commit 770df82 (`taskset -c 0,1`), which adds the
-two-stage mode, took 3127 s, within 6000 s. Its bench runs add up to
+The eight-core CI run of commit a9dce00 (a fresh clone with `shared`
+beside it, `CI=true bash .ci/run`, an empty HOME), whose code is that of
+770df82, took 1152 s, inside the 20 minutes aimed at; its bench runs add up
+to 6624 s, the mode's to 1440 s, its longest run is wake_2s at ff (330 s),
+and it gave the same figure on every row as the two-core run. The two-core
+CI run of commit 770df82 (`taskset -c 0,1`), which adds the two-stage mode,
+took 3127 s, within 6000 s. Its bench runs add up to
 7564 s against the 11000 s budget with the mode, the mode's own benches to
 1569 s against 2700 s (pce_2s 308 s, wake_2s 961 s, feed_2s under 1 s, and
 the two-stage core's own configuration 300 s), and the longest run is the
