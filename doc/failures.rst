@@ -244,6 +244,21 @@ made on the wake_2s deck cut to 0.4 us at tt, ss and ff on the schematic.
 The row stays open with its figure; the forward bias lasts about 0.1 us at
 RF onset and none is seen once VDD has risen.
 
+1.16 A planted fault that no longer applied
+-------------------------------------------
+
+Moving the drawing procedures into layout/core_draw.tcl, so that both cores
+share them, left the nested-well fault's patch editing a procedure that was
+no longer in layout/rectifier_core.tcl, so the patch no longer applied to a
+copy of the tree and the fault could not be judged. The same edit moved
+into the shared procedure would also have put the two-stage core's upper
+D7U and D8U n-wells on RFPU and RFNU, inside the deep n-well on VDD, a short
+that its LVS would refuse. The patch now redefines the transistor procedure
+in the single core's script alone, so that its pfet_01v8 diodes take their
+outer columns' net as body, and the two-stage core is drawn as before. A
+patched copy built, and the single core's extraction matched the patched
+schematic with D7 and D8 on RFP and RFN.
+
 2. Shunt clamp
 ==============
 
