@@ -27,20 +27,20 @@ cores share the machine. The figures of 89934b0 below count each fault's
 reruns once, as the later reader does; that run's own log printed 9482 s,
 with each fault's whole rerun counted beside its runs.
 
-=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-Bench                                              Runs  Budget  89934b0, 8  d676c2c, 2  260b1c1, 8  8631562, 2  ce3f6bb, 8  770df82, 2  a9dce00, 8
-=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-wake                                               3     1200    1265        1521        1180        899         733         1059        765
-weak-RF row                                        3     1200    1245        1211        1139        715         675         637         711
-clamp                                              3     750     837         838         767         452         466         458         470
-pce, galux and the core's own configuration        10    2000    1088        1104        1146        653         653         731         721
-pgood, nominal and 30 samples a corner             93    1400    823         815         732         456         455         453         467
-model and its two faults' reruns                   9     1500    2334        3232        2129        2547        1504        2240        1603
-early, idle, switch, clampac, logic, flow, faults  19    950     777         765         637         1336        410         417         447
-two-stage mode (pce_2s, wake_2s, feed_2s, core)    9     2700                                                                1569        1440
-total                                              149   11000   8369        9486        7730        7058        4896        7564        6624
-whole run                                                        1566        4052        1400        3291        902         3127        1152
-=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Bench                                              Runs  Budget  89934b0, 8  d676c2c, 2  260b1c1, 8  8631562, 2  ce3f6bb, 8  770df82, 2  a9dce00, 8  4e737c7, 8
+=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+wake                                               3     1200    1265        1521        1180        899         733         1059        765         1077
+weak-RF row                                        3     1200    1245        1211        1139        715         675         637         711         816
+clamp                                              3     750     837         838         767         452         466         458         470         586
+pce, galux and the core's own configuration        10    2000    1088        1104        1146        653         653         731         721         803
+pgood, nominal and 30 samples a corner             93    1400    823         815         732         456         455         453         467         705
+model and its two faults' reruns                   9     1500    2334        3232        2129        2547        1504        2240        1603        1677
+early, idle, switch, clampac, logic, flow, faults  19    950     777         765         637         1336        410         417         447         512
+two-stage mode (pce_2s, wake_2s, feed_2s, core)    9     2700                                                                1569        1440        1616
+total                                              149   11000   8369        9486        7730        7058        4896        7564        6624        7792
+whole run                                                        1566        4052        1400        3291        902         3127        1152        1181
+=================================================  ====  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 All figures are seconds. On eight cores the spec runs took 1034 s in
 89934b0 and 899 s in 260b1c1, where the weak-RF runs start at once, and the
@@ -90,6 +90,17 @@ list after 770df82), took 1152 s, inside the 20 minutes aimed at, with the
 same 149 bench runs at 6624 s, the mode's at 1440 s, and its longest run
 wake_2s at ff, 330 s. It gave the same figure as the two-core run on every
 row.
+
+The same code ran twice more on eight cores. Commit 5182294 (a note in the
+design failures after a9dce00) took 1272 s, over the 20 minutes, with 7496 s
+of bench runs, the mode's at 1715 s, and wake_2s at ff, 383 s, closing the
+spec phase: the three wake_2s runs had started only after 494 s, behind the
+weak-RF runs. Commit 4e737c7 puts the two-stage wake rows first among the
+project rows, so those runs start before the weak-RF ones; it took 1181 s,
+with 7792 s of bench runs, the mode's at 1616 s and the longest run
+wake_2s at ss, 367 s. Both gave the same figure on every row. The eight-core
+time thus lies within about 6 % either side of 20 minutes from run to run,
+which signoff/pending lists as ci_time.
 
 3. Start offsets of the pce bench
 =================================
