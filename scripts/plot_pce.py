@@ -36,10 +36,7 @@ CORNERS = {"tt": "tt, 27 C", "ss": "ss, 0 C", "ff": "ff, 70 C"}
 
 
 def plan_runs(plan, bench="pce"):
-    runs = {}
-    for folder in sorted((ROOT / "build" / "records" / plan).glob(f"*_{bench}*")):
-        if folder.is_dir():
-            runs.update(sweep_read.read_folder(folder, bench))
+    runs = sweep_read.read_plan(ROOT / "build" / "records" / plan, bench)
     if not runs:
         raise SweepError(f"no pce run under build/records/{plan}; run make {plan} first")
     return runs

@@ -670,9 +670,7 @@ def sweep_2s_summary(all_runs, reruns, by_bench=None):
               "(scripts/sweep_read.py). The single core's figures come from the run folders of make sweep "
               "under build/records/sweep, where they exist. The rail of each mode is compared at every swept "
               "power, and the mode with the higher rail is named.", ""]
-    single_runs = {}
-    for folder in sorted((ROOT / "build" / "records" / "sweep").glob("*_pce*")):
-        single_runs.update(read_runs(folder, "pce"))
+    single_runs = sweep_read.read_plan(ROOT / "build" / "records" / "sweep", "pce")
     chosen = sweep_read.best_runs(all_runs)
     single = sweep_read.best_runs(single_runs) if single_runs else {}
     rows, problems, choice = [], [], []
@@ -736,8 +734,9 @@ def oxide_0dbm_summary(all_runs, reruns, by_bench):
     return lines
 
 
-SUMMARIES = {"fx": fx_summary, "sweep_2s": sweep_2s_summary, "oxide_0dbm": oxide_0dbm_summary, "sweep": sweep_summary, "loads": loads_summary, "weak_rf": weak_rf_summary,
-             "dropout": dropout_summary, "crosscheck": crosscheck_summary}
+SUMMARIES = {"fx": fx_summary, "sweep": sweep_summary, "sweep_2s": sweep_2s_summary, "loads": loads_summary,
+             "weak_rf": weak_rf_summary, "dropout": dropout_summary, "crosscheck": crosscheck_summary,
+             "oxide_0dbm": oxide_0dbm_summary}
 
 
 def simple_table(header, rows):

@@ -109,6 +109,16 @@ def read_folder(folder, bench):
     return runs
 
 
+def read_plan(records, bench):
+    """{run name: (figures, error)} of a bench over every step and drift rerun of
+    a recorded plan, whose folders NUMBER_BENCH... lie under records."""
+    runs = {}
+    for folder in sorted(pathlib.Path(records).glob(f"*_{bench}*")):
+        if folder.is_dir():
+            runs.update(read_folder(folder, bench))
+    return runs
+
+
 def parse_name(run):
     """(corner, pin_dbm, settle_cycles or None) from a run name such as tt_pin_dbm_-25.0."""
     found = RUN_NAME.match(run)
