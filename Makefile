@@ -180,7 +180,7 @@ CORE_2S := build/layout/rectifier_core_2s
 PEX_RUN := build/pex/pce_tt_m15
 
 # A recipe that simulates the core's extraction stops here without the drawing
-need_core = $(foreach drawn,$(CORE)$(MODE).gds $(if $(filter oxide_0dbm,$@),$(CORE)_2s.gds),\
+need_core = $(foreach drawn,$(CORE)$(MODE).gds $(if $(filter oxide_0dbm,$@),$(CORE_2S).gds),\
   $(if $(wildcard $(drawn)),,$(error make $@: no drawn core in $(drawn), run make layout first)))
 
 # The two-stage core keeps its .mag files in a folder of its own.
