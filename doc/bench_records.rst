@@ -98,7 +98,10 @@ spec phase: the three wake_2s runs had started only after 494 s, behind the
 weak-RF runs. Commit 4e737c7 puts the two-stage wake rows first among the
 project rows, so those runs start before the weak-RF ones; it took 1181 s,
 with 7792 s of bench runs, the mode's at 1616 s and the longest run
-wake_2s at ss, 367 s. Both gave the same figure on every row. The eight-core
+wake_2s at ss, 367 s. Commit 2f0c474, which moves a helper of the record
+scripts into sweep_read.py and names a path in the Makefile, took 1248 s,
+with 8277 s of bench runs, the mode's at 1754 s and the longest run wake_2s
+at tt, 426 s. All three gave the same figure on every row. The eight-core
 time thus lies within about 6 % either side of 20 minutes from run to run,
 which signoff/pending lists as ci_time.
 

@@ -402,8 +402,8 @@ periods of 250 ns later. Run at ss with slower clocks, the deck released
 reset at 7.284, 7.544 and 7.754 us with periods of 280, 290 and 310 ns, and
 at 8.004 us with 320 ns, so the wake row holds at ss for a clock of
 3.2 MHz or more, 19 % under the 4 MHz of the specification (``signoff sim``
-of the wake bench at ss with ``t_clock`` set, on the tree of commit
-4be166e).
+of the wake bench at ss with ``t_clock`` set, extracted core, sequencer as
+logic, on the tree of commit 4be166e).
 
 .. image:: plots/wake_tt.png
 

@@ -155,14 +155,14 @@ not below 6 dB: the fault's reruns in the CI run of commit 770df82 gave
 7.54, 6.06 and 7.47 dB at tt, ss and ff. It stands in `signoff/pending` as
 a miss.
 
-The last CI run, of commit 4e737c7 on eight cores (a fresh clone with
-`shared` beside it, `CI=true bash .ci/run`, an empty HOME), took 1181 s,
-inside the 20 minutes aimed at; its bench runs add up to 7792 s, the mode's
-to 1616 s, and its longest run is wake_2s at ss (367 s). It gave the same
-figure on every row as the two-core run. The same code took 1152 s on eight
-cores at commit a9dce00 and 1272 s at 5182294, so the eight-core time sits
-at the 20 minutes and stands in `signoff/pending` as ci_time (the bench
-records, section 2). The two-core
+The last CI run, of commit 2f0c474 on eight cores (a fresh clone with
+`shared` beside it, `CI=true bash .ci/run`, an empty HOME), took 1248 s,
+over the 20 minutes aimed at; its bench runs add up to 8277 s, the mode's
+to 1754 s, and its longest run is wake_2s at tt (426 s). It gave the same
+figure on every row as the two-core run. The same circuits and benches took
+1152 s on eight cores at commit a9dce00, 1272 s at 5182294 and 1181 s at
+4e737c7, so the eight-core time sits at the 20 minutes and stands in
+`signoff/pending` as ci_time (the bench records, section 2). The two-core
 CI run of commit 770df82 (`taskset -c 0,1`), which adds the two-stage mode,
 took 3127 s, within 6000 s. Its bench runs add up to
 7564 s against the 11000 s budget with the mode, the mode's own benches to
